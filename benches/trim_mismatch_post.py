@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""trim_mismatch bench figures"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_schedule
+import wfmeasure as wf
+
+SLICES = range(1, 8)
+OUTPUTS = [f"v(out{k})" for k in SLICES]
+SIGNS = [f"v(trim_s{k})" for k in SLICES]
+MAGNITUDES = [[f"v(trim_m{k}_{bit})" for bit in (3, 2, 1, 0)] for k in SLICES]
+SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + OUTPUTS + SIGNS + sum(MAGNITUDES, [])
+
+
+def trim_code(time, table, slice_index, when, vdd):
+    """Signed trim code of one slice: plus when TRIM_S raises the threshold."""
+    sign = wf.logic_at(time, table[SIGNS[slice_index]], when, vdd)
+    bits = [wf.logic_at(time, table[name], when, vdd) for name in MAGNITUDES[slice_index]]
+    if sign is None or None in bits:
+        raise wf.MeasureError(f"trim lines of slice {slice_index + 1} are not at a logic level")
+    magnitude = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
+    return magnitude if sign else -magnitude
+
+
+def measure(folder):
+    vdd = wf.corner_vdd()
+    table = wf.read_table(os.path.join(folder, "trim.dat"), SIGNALS)
+    time = table["time"]
+
+    # Calibration
+    cycles, done_time = wf.cal_cycles(time, table["v(clk)"], table["v(rst_n)"], table["v(done)"], vdd)
+    print(f"calibration done at {done_time * 1e9:.2f} ns after {cycles} cycles")
+    if done_time >= trim_schedule.FIRST_EDGE - trim_schedule.PERIOD:
+        raise wf.MeasureError("calibration had not finished when the decisions started")
+
+    # Decisions
+    slots = trim_schedule.schedule()
+    edges = wf.sample_edges(time, table["v(clk)"], vdd, trim_schedule.FIRST_EDGE - 1e-9, len(slots))
+    plan = [(edges[slot], edges[slot + 1] - edges[slot], number - 1, expected)
+            for slot, number, _, expected in slots]
+    results = wf.decisions(time, [table[name] for name in OUTPUTS], plan, vdd)
+    wrong = {size: 0 for size in (1, 2, 3, 4)}
+    for (slot, number, offset, expected), (_, _, _, level, correct) in zip(slots, results):
+        if not correct:
+            wrong[abs(offset)] += 1
+            print(f"slice {number}, {offset:+d} mV: OUT read {level}, expected {expected}")
+
+    # Codes found by calibration
+    codes = [trim_code(time, table, index, edges[0], vdd) for index in range(7)]
+
+    for number, code in zip(SLICES, codes):
+        wf.report(f"trim_code_{number}", code)
+    for size in (1, 2, 3):
+        wf.report(f"wrong_{size}mv", wrong[size])
+    wf.report("cal_cycles", cycles)
+    wf.report("wrong_decisions", wrong[4])
+
+
+if __name__ == "__main__":
+    wf.run(measure, "trim_mismatch")

@@ -1,0 +1,82 @@
+* wf_comparator charge-pump double-tail comparator
+
+.subckt wf_comparator VDD VSS INP INN CLKC DP DN OUT
+
+* Junction areas assume one finger with 0.29 um of diffusion each side. Wire
+* loads are 0.5 fF for a short net and 1 fF for a net that crosses the slice
+* (about 20 um x 30 um in met1 and met2). The MIM bottom plate (pin c1, met3)
+* is estimated at 12.4 aF/um2 and 41 aF/um of edge to the substrate.
+
+* Derive the local clock phases
+* The pump is fired two gates after CLKB releases the VS reset, so the reset
+* switch is already off when VS is pushed below VSS.
+xclkb_p CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives reset gate and latch tail
+xclkb_n CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of pull-up
+xclkd_p CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage
+xclkd_n CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
+xclkp_p CLKP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets pump plate
+xclkp_n CLKP CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump edge within 30 ps
+cclkb CLKB VSS 1f
+cclkd CLKD VSS 0.5f
+cclkp CLKP VSS 1f
+
+* Precharge DP and DN
+xpre_p DP CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DP to VDD within 1 ns
+xpre_n DN CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpre_p
+
+* Amplify with the cascoded pair
+* The cascodes are clocked, so no current flows while VS is reset.
+xcas_p DP CLKC XP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shields INP and INN from DP and DN
+xcas_n DN CLKC XN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xcas_p
+xin_p XP INP VS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ gm at 0.6 V gate; half source area to keep VS diffusion small
+xin_n XN INN VS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ matches xin_p
+* The pair alone cannot empty XP and XN at ss, 0 C within the reset phase, and
+* what it leaves depends on the last decision, so both nodes are reset.
+xxr_p XP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties XP within 0.3 ns
+xxr_n XN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xxr_p
+cdp DP VSS 1f
+cdn DN VSS 1f
+cxp XP VSS 0.5f
+cxn XN VSS 0.5f
+
+* Reset and pump VS
+* The ballast bottom plate sits on VSS, so only the pump plate needs a load.
+xvs_rst VS CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ VS to VSS within 0.5 ns
+xpump VS CLKP sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, pumps VS about 0.2 V below VSS
+xballast VS VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 227 fF, holds VS low until the latch is released
+cvs VS VSS 1f
+cpump_bottom CLKP VSS 0.93f
+
+* Regenerate in the double-tail latch
+xtail LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch supply in evaluation
+xlat_pp QP QN LT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xlat_pn QN QP LT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlat_pp
+xlat_np QP QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ regeneration
+xlat_nn QN QP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xlat_np
+xrel_p QP DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds QP low until DP falls
+xrel_n QN DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xrel_p
+clt LT VSS 0.5f
+cqp QP VSS 0.5f
+cqn QN VSS 0.5f
+
+* Hold the decision
+* QP sets Q and QN resets it. Both are low between decisions, so the latch holds.
+xnq_pa NQA QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of Q
+xnq_pb Q QB NQA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of Q
+xnq_na Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset
+xnq_nb Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold
+xnqb_pa NQB QP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of QB
+xnqb_pb QB Q NQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of QB
+xnqb_na QB QP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast set
+xnqb_nb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold
+cq Q VSS 0.5f
+cqb QB VSS 0.5f
+
+* Drive the output
+xout_p OUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one standard-cell load and its wire
+xout_n OUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ one standard-cell load and its wire
+xdum_p QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances the load on Q and QB
+xdum_n QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ balances the load on Q and QB
+cout OUT VSS 1f
+
+.ends wf_comparator

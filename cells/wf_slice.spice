@@ -1,0 +1,12 @@
+* wf_slice calibrated comparator slice
+
+.include wf_calsw.spice
+.include wf_comparator.spice
+.include wf_trim.spice
+
+.subckt wf_slice VDD VSS VIN TAP CLKC CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 OUT unit=1
+xcalsw VDD VSS VIN TAP CAL_EN INP wf_calsw
+xcomp VDD VSS INP TAP CLKC DP DN OUT wf_comparator
+xtrim VDD VSS DP DN CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 wf_trim unit={unit}
+ctap TAP VSS 1f
+.ends wf_slice

@@ -1,0 +1,123 @@
+wispflash design review
+=======================
+
+The plan was reviewed before any circuit was designed, and again later by reading the plan
+and the specification. Each finding below has a failing case worked by hand, the fix that the
+plan took, and the test or run that covers it. The state says what has been run in this
+repository so far. Findings S1 to S4 come from the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - ss, 0 C, 1.62 V, tap 1. With about 15 fF on VS and a pump sized for -0.2 V by voltage,
+       VS reaches the pair's cut-off after 5 fC, DP and DN fall only 0.15 to 0.25 V and the
+       latch never fires.
+     - high
+     - VS capacitance from a charge budget, C_VS at least 2 C_D dV_D / dV_S, as a pumped MIM
+       plus an unpumped MIM ballast that together pump VS to about -0.2 V.
+     - ``slice_delay`` at ss_cold on tap 1 (VS after the pump and at latch release),
+       ``ramp`` at ss_cold
+     - see results
+   * - R2
+     - Tap 1. Fifteen steps must reach 40 mV with no step above 3 mV, a window of 1.125, while
+       I/gm spreads by 1.3 to 1.4 over the corners. A unit sized for 3 mV at ff_cold leaves
+       about 33 mV of range at ss_cold.
+     - high
+     - Unit scaled per tap, complementary arrays. A pump level set by a replica of the input
+       pair is the planned remedy if the corners still spread the step.
+     - ``trim`` bench over the corners
+     - open, listed
+   * - R3
+     - tt, tap 4, offset -8.9 mV, step 3.0 mV. The search truncates to -2 and leaves -2.9 mV,
+       and with 1.7 mV of tap error the decision at tap - 4 mV is wrong.
+     - high
+     - A half-weight unit on the correction side after calibration centres the residual
+       within half a step. The ±4 mV row has an error budget with 1 mV of margin.
+     - logic bench with offsets at 0.1, 0.49, 0.51 and 0.9 of a step, both signs;
+       ``trim_mismatch`` decisions at ±1 to ±4 mV
+     - see results
+   * - R4
+     - tt and ss_hot, taps 4 and 5. Seven slices kick in phase, and the ladder's slowest mode
+       (6.57 R C) leaves about four times the error of one slice, which calibration cannot see.
+     - high
+     - Tap capacitors of at least 3 pF sized from the seven-slice case. The ``kickback``
+       bench runs all seven slices on the ladder.
+     - ``kickback`` at ss_cold and ss_hot
+     - see results
+   * - R5
+     - Every corner. The d_cosim shim tests bit i with a 32-bit integer, so bits of a wider
+       port are garbled and done, cal_en and THERM become copies of trim bits.
+     - high
+     - Every d_cosim port at most 31 bits, port order taken from the header that vlnggen
+       writes.
+     - loopback deck that walks a one through every bit of every port
+     - see results
+   * - R6
+     - tt, 200 MHz after done. About 80 clocked flip-flops at 46 fJ a cycle draw 0.7 mW, so
+       the macro exceeds 1.2 mW.
+     - high
+     - Calibration registers behind a sky130_fd_sc_hd__dlclkp clock gate that closes at done.
+     - flow power after done, logic bench check that no calibration register changes after
+       done
+     - gate built; flow not built yet, listed
+   * - R7
+     - ff, 0 C, 1.98 V. Comparator outputs reset about 0.2 ns after the falling edge while a
+       routed clock tree reaches the capture flip-flops 0.2 to 0.3 ns after it.
+     - medium
+     - A set-reset output latch in the slice holds each decision for the cycle, and the
+       controller captures at the next rising edge.
+     - ``ramp`` at ff_cold, flow hold slack
+     - see results
+   * - R8
+     - ss, 0 C, tap 1. One-sided trim loading at codes ±15 makes the loaded side fall 19 to
+       25% less, so it may never release the latch.
+     - medium
+     - Complementary trim arrays keep C_DP + C_DN constant. The VS reservoir keeps 20% margin
+       at codes ±15.
+     - ``slice_delay`` at ss_cold with the trim at +15 and -15
+     - see results
+   * - S1
+     - Slice 1 has a 40 mV offset and calibrates at 0 C, then the die warms to 85 C without a
+       reset. The offset stays, but the trim's input-referred value follows I/gm and grows by
+       about a quarter, which leaves the threshold about 10 mV off.
+     - high
+     - A trim step that tracks temperature (for example through the pump level), and a row
+       that loads codes found at 0 C into an 85 C run and the reverse, with mismatch.
+     - cross-temperature trim run
+     - open, listed
+   * - S2
+     - A fixed unit sized for 3.0 mV at the largest corner gives 2.3 mV at the smallest and
+       only 35 mV of range, so the replica-set pump level of R2 is certain to be needed, and
+       the slice has no port, budget or start-up row for it.
+     - high
+     - The compensated pump drive goes into the architecture with its port, power budget and
+       start-up row, and a step spread below 1.12 over the corners is required before the
+       slice is drawn.
+     - ``trim`` bench over the corners, start-up row of the bias block
+     - open, listed
+   * - S3
+     - The ``trim`` bench measures codes 0, ±1, ±7, ±8 and ±15 only. Bit weights of 1, 2.5, 3.5
+       and 8 units give the same five thresholds as an ideal array, while the real step from
+       code 1 to 2 is 1.5 units.
+     - medium
+     - The bench also measures codes ±2, ±3, ±4 and ±14, and takes the largest step from
+       adjacent codes only.
+     - ``trim`` bench
+     - not built yet, listed
+   * - S4
+     - Tap 7 has about three times the pair overdrive of tap 1, so the same trim unit gives a
+       step about three times larger. One drawn slice has one fixed unit, so the upper taps
+       would miss 3 mV once the extracted slice replaces the schematic.
+     - high
+     - The trim unit is a parameter of the layout script, which generates a separately named
+       slice for each tap, each with its own DRC, LVS and extraction.
+     - drawn slices per tap
+     - not built yet, listed

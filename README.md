@@ -1,0 +1,61 @@
+# wispflash
+
+wispflash is a 3-bit, 200 MS/s flash ADC hard macro on SKY130 for the receive path of an optical-link chip. It converts a single-ended input from 0.5 V to 1.3 V (100 mV an LSB) into a 7-bit thermometer code. A res_high_po ladder gives seven decoupled taps, and seven charge-pump double-tail comparators compare the input with them on every rising clock edge. Each comparator trims its own offset at start-up with a 5-bit switched-capacitor array, under a calibration controller in SystemVerilog on sky130_fd_sc_hd.
+
+```
+ VREFP ──┬─[R]─┬─[R]─ ... ─[R]─┬── VREFN     wf_ladder: 8 x res_high_po, MIM decap on each tap
+         │   TAP7            TAP1
+ VIN ────┼─────┼───────────────┼───────┐
+         │  ┌──┴───┐       ┌───┴──┐    │
+         │  │slice7│  ...  │slice1│ <──┘     wf_slice: calibration switch, comparator, trim, SR latch
+         │  └──┬───┘       └───┬──┘
+ CLK ──[wf_clkbuf]── CLKC to every slice
+         OUT1..OUT7 ──> wf_ctrl (THERM register, calibration) ──> THERM[6:0], CAL_DONE
+                        trim codes, CAL_EN ──> slices
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using the macro
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, 0 to 85 C |
+| VIN | analog in | 0.5 V to 1.3 V single-ended, from a 50 ohm source |
+| VREFP, VREFN | analog in | 1.3 V and 0.5 V ladder references |
+| CLK | in | 200 MHz, 50% duty. The slices evaluate while CLK is high and reset while it is low |
+| RST_N | in | asynchronous, active low. Calibration starts when it is released |
+| THERM[6:0] | out | registered thermometer code. THERM[k] is 1 when VIN was above tap k+1 at the previous rising edge |
+| CAL_DONE | out | 1 once calibration has finished and the converter is released |
+
+After you release RST_N, the controller ties every comparator's input to its own tap, finds the seven trim codes in parallel and raises CAL_DONE. Codes on THERM are valid from the first rising edge after CAL_DONE.
+
+## Building and checking
+
+The project needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges the project, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+
+Run the typical-corner ramp, which calibrates the converter and prints its codes and figures:
+
+```
+make ramp
+```
+
+Run the tests of the project's own code (measurement scripts, d_cosim loopback, controller logic):
+
+```
+make test
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` installs what CI needs, builds the cosimulation library, runs the tests and the sign-off, and prints `signoff/pending`.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a file, hand-written |
+| `rtl/` | The controller and its d_cosim shell |
+| `benches/` | ngspice decks and their measurement scripts |
+| `tb/` | SystemVerilog bench of the controller |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the project's own code, with `cases/` and `fixtures/` |
+| `doc/` | Design review table and design notes |
