@@ -60,15 +60,15 @@ cqp QP VSS 0.5f
 cqn QN VSS 0.5f
 
 * Hold the decision
-* QP sets Q and QN resets it. Both are low between decisions, so the latch holds.
-xnq_pa NQA QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of Q
-xnq_pb Q QB NQA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of Q
-xnq_na Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset
-xnq_nb Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold
-xnqb_pa NQB QP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of QB
-xnqb_pb QB Q NQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up of QB
-xnqb_na QB QP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast set
-xnqb_nb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold
+* QP pulls QB low and QN pulls Q low against a cross-coupled inverter pair.
+* Both are low between decisions, so the pair holds. No series stack is used,
+* because a stacked node left floating was kicked above VDD by its gate.
+xq_p Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ loses to xq_r
+xq_n Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold
+xqb_p QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ loses to xqb_s
+xqb_n QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold
+xq_r Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overpowers xq_p within 0.1 ns at ss
+xqb_s QB QP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overpowers xqb_p within 0.1 ns at ss
 cq Q VSS 0.5f
 cqb QB VSS 0.5f
 

@@ -8,9 +8,9 @@
 * of the three is enabled on each side at every code, and the widths on DP
 * mirror those on DN, so C_DP + C_DN does not depend on the code. A set bit
 * moves one weight from the side against TRIM_S to the side it selects.
-* One unit is 1.7 um of width times the parameter unit, which sets a step near
-* 3 mV at 0.6 V.
-
+* One unit is 1.7 um of width times the parameter unit. Wide capacitors are
+* split into fingers below 4.5 um, because the kit's nfet_01v8 fails its
+* parameter check for single fingers of 5 um to 7 um at ss, 85 C and ff, 0 C.
 
 * Decode the control lines
 * Every control line is driven by an inverter, so its pull-up and pull-down do
@@ -18,14 +18,14 @@
 * capacitors.
 xbb_p BB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xbb_n BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_pa EPA BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_pb EP SB EPA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_na EP BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_nb EP SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_pa ENA BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_pb EN S ENA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_na EN BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_nb EN S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+* EP is B when TRIM_S is set and EN is B when it is clear, each passed by a
+* transmission gate and pulled low otherwise.
+xep_n B S EP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xep_p B SB EP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xep_off EP SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xen_n B SB EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xen_p B S EN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xen_off EN S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xbm_p BM BB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
 xbm_n BM BB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
 xcp_p CP EP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
@@ -37,13 +37,13 @@ ccp CP VSS 0.5f
 ccn CN VSS 0.5f
 
 * Load DP
-xdp_h CP DP CP VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DP
-xdp_m BM DP BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
+xdp_h CP DP CP VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 nf={1+floor((0.42+1.7*unit*weight)/4.5)} ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DP
+xdp_m BM DP BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 nf={1+floor((0.42+0.85*unit*weight)/4.5)} ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
 xdp_l CN DP CN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enabled when set towards DN
 
 * Load DN
-xdn_h CN DN CN VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DN
-xdn_m BM DN BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
+xdn_h CN DN CN VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 nf={1+floor((0.42+1.7*unit*weight)/4.5)} ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DN
+xdn_m BM DN BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 nf={1+floor((0.42+0.85*unit*weight)/4.5)} ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
 xdn_l CP DN CP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enabled when set towards DP
 .ends wf_trim_weight
 
