@@ -9,7 +9,7 @@ import wfmeasure as wf
 
 THERM = [f"v(therm{k})" for k in range(1, 8)]
 SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)", "v(vdd)", "i(vdd)",
-           "v(vrefp)", "i(vrefp_source)", "v(vrefn)", "i(vrefn_source)"] + THERM
+           "v(vrefp)", "i(vrefp_source)", "v(vrefn)", "i(vrefn_source)"] + THERM + wf.TRIM_LINES
 
 
 def read_parameters(path):
@@ -54,6 +54,10 @@ def measure(folder):
                 (table["v(vrefp)"], table["i(vrefp_source)"]),
                 (table["v(vrefn)"], table["i(vrefn_source)"])]
     power = wf.power_mw(time, supplies, edges[0], edges[-1])
+
+    # Codes found by calibration
+    for number, code in enumerate(wf.trim_codes(time, table, edges[0], vdd), start=1):
+        wf.report(f"trim_code_{number}", code)
 
     wf.report("cal_cycles", cycles)
     wf.report("code_errors", errors)

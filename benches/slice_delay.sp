@@ -14,7 +14,7 @@ vrefn vrefn 0 0.5
 
 * Ladder and the slice on tap 1
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 wf_ladder
-xs vdd 0 vin tap1 clkc cal_en trim_s trim_m3 trim_m2 trim_m1 trim_m0 out wf_slice unit=1
+xs vdd 0 vin tap1 clkc cal_en trim_s trim_m3 trim_m2 trim_m1 trim_m0 out wf_slice unit=0.6 load=0
 xload out 0 0 vddd vddd load sky130_fd_sc_hd__buf_1
 
 * Clock, rising at 2.5 ns and every 5 ns after

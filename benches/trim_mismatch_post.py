@@ -10,19 +10,7 @@ import wfmeasure as wf
 
 SLICES = range(1, 8)
 OUTPUTS = [f"v(out{k})" for k in SLICES]
-SIGNS = [f"v(trim_s{k})" for k in SLICES]
-MAGNITUDES = [[f"v(trim_m{k}_{bit})" for bit in (3, 2, 1, 0)] for k in SLICES]
-SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + OUTPUTS + SIGNS + sum(MAGNITUDES, [])
-
-
-def trim_code(time, table, slice_index, when, vdd):
-    """Signed trim code of one slice: plus when TRIM_S raises the threshold."""
-    sign = wf.logic_at(time, table[SIGNS[slice_index]], when, vdd)
-    bits = [wf.logic_at(time, table[name], when, vdd) for name in MAGNITUDES[slice_index]]
-    if sign is None or None in bits:
-        raise wf.MeasureError(f"trim lines of slice {slice_index + 1} are not at a logic level")
-    magnitude = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
-    return magnitude if sign else -magnitude
+SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + OUTPUTS + wf.TRIM_LINES
 
 
 def measure(folder):
@@ -49,7 +37,7 @@ def measure(folder):
             print(f"slice {number}, {offset:+d} mV: OUT read {level}, expected {expected}")
 
     # Codes found by calibration
-    codes = [trim_code(time, table, index, edges[0], vdd) for index in range(7)]
+    codes = wf.trim_codes(time, table, edges[0], vdd)
 
     for number, code in zip(SLICES, codes):
         wf.report(f"trim_code_{number}", code)

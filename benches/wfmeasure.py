@@ -7,6 +7,9 @@ import sys
 TAPS = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 GUARD = 0.010
 SAMPLES = 160
+TRIM_SIGNS = [f"v(trim_s{k})" for k in range(1, 8)]
+TRIM_MAGNITUDES = [[f"v(trim_m{k}_{bit})" for bit in (3, 2, 1, 0)] for k in range(1, 8)]
+TRIM_LINES = TRIM_SIGNS + sum(TRIM_MAGNITUDES, [])
 
 
 class MeasureError(Exception):
@@ -169,6 +172,20 @@ def code_errors(time, vin, therm, edges, vdd):
             errors += 1
             wrong.append((index, sample, bits))
     return errors, judged, wrong
+
+
+def trim_code(time, table, slice_index, when, vdd):
+    """Signed trim code of one slice: plus when TRIM_S raises the threshold."""
+    sign = logic_at(time, table[TRIM_SIGNS[slice_index]], when, vdd)
+    bits = [logic_at(time, table[name], when, vdd) for name in TRIM_MAGNITUDES[slice_index]]
+    if sign is None or None in bits:
+        raise MeasureError(f"trim lines of slice {slice_index + 1} are not at a logic level")
+    magnitude = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
+    return magnitude if sign else -magnitude
+
+
+def trim_codes(time, table, when, vdd):
+    return [trim_code(time, table, index, when, vdd) for index in range(7)]
 
 
 def power_mw(time, supplies, start, stop):

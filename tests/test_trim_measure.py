@@ -19,8 +19,8 @@ def lines_at(sign, magnitude):
     table = {"time": [0.0, 1e-9]}
     for index in range(7):
         level = VDD * sign if index == 0 else 0.0
-        table[post.SIGNS[index]] = [level, level]
-        for position, name in enumerate(post.MAGNITUDES[index]):
+        table[wf.TRIM_SIGNS[index]] = [level, level]
+        for position, name in enumerate(wf.TRIM_MAGNITUDES[index]):
             bit = (magnitude >> (3 - position)) & 1 if index == 0 else 0
             table[name] = [VDD * bit] * 2
     return table
@@ -31,14 +31,14 @@ def lines_at(sign, magnitude):
 ])
 def test_trim_code_sign_and_bit_order(sign, magnitude, expected):
     table = lines_at(sign, magnitude)
-    assert post.trim_code(table["time"], table, 0, 0.5e-9, VDD) == expected
+    assert wf.trim_code(table["time"], table, 0, 0.5e-9, VDD) == expected
 
 
 def test_trim_line_between_levels_fails():
     table = lines_at(1, 3)
-    table[post.MAGNITUDES[0][2]] = [0.9, 0.9]
+    table[wf.TRIM_MAGNITUDES[0][2]] = [0.9, 0.9]
     with pytest.raises(wf.MeasureError):
-        post.trim_code(table["time"], table, 0, 0.5e-9, VDD)
+        wf.trim_code(table["time"], table, 0, 0.5e-9, VDD)
 
 
 def test_schedule_covers_every_slice_and_offset():
