@@ -92,49 +92,15 @@ echo "kickback: input set to $&vin_level V"
 * Run four calibration cycles and fifteen conversion cycles
 tran 50p 100.2n
 
-* Read the taps undisturbed
-meas tran tap4_rest find v(xadc.tap4) at=9.9n
-meas tran tap5_rest find v(xadc.tap5) at=9.9n
-
-* Read the taps at the first two sampling edges after calibration
-meas tran tap4_first find v(xadc.tap4) at=30n
-meas tran tap5_first find v(xadc.tap5) at=30n
-meas tran tap4_second find v(xadc.tap4) at=35n
-meas tran tap5_second find v(xadc.tap5) at=35n
-
-* Read the taps at the last three sampling edges
-meas tran tap4_late1 find v(xadc.tap4) at=90n
-meas tran tap5_late1 find v(xadc.tap5) at=90n
-meas tran tap4_late2 find v(xadc.tap4) at=95n
-meas tran tap5_late2 find v(xadc.tap5) at=95n
-meas tran tap4_late3 find v(xadc.tap4) at=100n
-meas tran tap5_late3 find v(xadc.tap5) at=100n
-
-* Check that every edge before the last sampling edge reached the slices
-let half_vdd = @vdd[dc] / 2
-meas tran clkc_last when v(xadc.clkc)=$&half_vdd rise=18
-meas tran out4_level find v(out4) at=100n
-meas tran out5_level find v(out5) at=100n
-
-* Report the errors in mV
-define larger(a, b) (a > b) * a + (a <= b) * b
-let first_mv = 1e3 * larger(abs(tap4_first - tap4_rest), abs(tap5_first - tap5_rest))
-let second_mv = 1e3 * larger(abs(tap4_second - tap4_rest), abs(tap5_second - tap5_rest))
-let error4_mv = 1e3 * larger(abs(tap4_late1 - tap4_rest), larger(abs(tap4_late2 - tap4_rest), abs(tap4_late3 - tap4_rest)))
-let error5_mv = 1e3 * larger(abs(tap5_late1 - tap5_rest), larger(abs(tap5_late2 - tap5_rest), abs(tap5_late3 - tap5_rest)))
-echo "kick_first_mv = $&first_mv"
-echo "kick_second_mv = $&second_mv"
-echo "kick_tap4_mv = $&error4_mv"
-echo "kick_tap5_mv = $&error5_mv"
-
-* Report kick_mv only when every reading and clock edge was found
-let kick = -1
-let kick = larger(error4_mv, error5_mv)
-if kick >= 0 & clkc_last > 95e-9
-  echo "kick_mv = $&kick"
-else
-  echo "kickback: a reading or a clock edge is missing, so kick_mv is not reported"
-end
+* Write the record and the reading times for the measurement script
+set wr_singlescale
+set wr_vecnames
+wrdata kickback.dat v(xadc.tap4) v(xadc.tap5) v(xadc.clkc)
+echo "rest 9.9e-9" > kickback.par
+echo "first 30e-9" >> kickback.par
+echo "second 35e-9" >> kickback.par
+echo "steady 90e-9 95e-9 100e-9" >> kickback.par
+echo "clock_edges 18" >> kickback.par
 .endc
 
 .end

@@ -16,7 +16,7 @@ save v(clk) v(rst_n) v(done) v(vin) v(vdd) i(vdd) v(vrefp) i(vrefp_source) v(vre
 + v(trim_m3_3) v(trim_m3_2) v(trim_m3_1) v(trim_m3_0) v(trim_m4_3) v(trim_m4_2) v(trim_m4_1) v(trim_m4_0)
 + v(trim_m5_3) v(trim_m5_2) v(trim_m5_1) v(trim_m5_0) v(trim_m6_3) v(trim_m6_2) v(trim_m6_1) v(trim_m6_0)
 + v(trim_m7_3) v(trim_m7_2) v(trim_m7_1) v(trim_m7_0)
-tran 50p 1188n
+tran 200p 1188n
 
 * Write the record for the measurement script
 set wr_singlescale

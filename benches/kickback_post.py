@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Kickback bench figures"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wfmeasure as wf
+
+SIGNALS = ["v(xadc.tap4)", "v(xadc.tap5)", "v(xadc.clkc)"]
+
+
+def read_times(path):
+    """Reading times written by the deck, one name and its times a line."""
+    if not os.path.isfile(path):
+        raise wf.MeasureError(f"no reading times {path}")
+    times = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            try:
+                times[fields[0]] = [float(field) for field in fields[1:]]
+            except (IndexError, ValueError):
+                raise wf.MeasureError(f"{path}: cannot read '{line.strip()}'")
+    for key in ("rest", "first", "second", "steady", "clock_edges"):
+        if not times.get(key):
+            raise wf.MeasureError(f"{path}: no {key}")
+    return times
+
+
+def tap_errors_mv(time, table, rest, when):
+    """Error of taps 4 and 5 at one instant against their undisturbed values, in mV."""
+    errors = []
+    for name in ("v(xadc.tap4)", "v(xadc.tap5)"):
+        errors.append(1e3 * abs(wf.value_at(time, table[name], when) - wf.value_at(time, table[name], rest)))
+    return errors
+
+
+def measure(folder):
+    vdd = wf.corner_vdd()
+    times = read_times(os.path.join(folder, "kickback.par"))
+    table = wf.read_table(os.path.join(folder, "kickback.dat"), SIGNALS)
+    time = table["time"]
+    rest = times["rest"][0]
+
+    # Every clock edge up to the last reading must have reached the slices
+    needed = int(times["clock_edges"][0])
+    edges = [t for t in wf.crossings(time, table["v(xadc.clkc)"], vdd / 2) if t <= max(times["steady"])]
+    if len(edges) < needed:
+        raise wf.MeasureError(f"{len(edges)} clock edges reached the slices, {needed} expected")
+
+    # Errors after CAL_EN falls and in steady state
+    first = max(tap_errors_mv(time, table, rest, times["first"][0]))
+    second = max(tap_errors_mv(time, table, rest, times["second"][0]))
+    steady = [tap_errors_mv(time, table, rest, when) for when in times["steady"]]
+    tap4 = max(errors[0] for errors in steady)
+    tap5 = max(errors[1] for errors in steady)
+
+    wf.report("kick_first_mv", first, 4)
+    wf.report("kick_second_mv", second, 4)
+    wf.report("kick_tap4_mv", tap4, 4)
+    wf.report("kick_tap5_mv", tap5, 4)
+    wf.report("kick_mv", max(tap4, tap5), 4)
+
+
+if __name__ == "__main__":
+    wf.run(measure, "kickback")

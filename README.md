@@ -18,6 +18,16 @@ wispflash is a 3-bit, 200 MS/s flash ADC hard macro on SKY130 for the receive pa
 
 RESULTS_TABLE
 
+## Design
+
+The ladder is eight res_high_po segments of 1 kohm (2.85 um wide, so the resistor heads' mismatch stays small) between VREFP and VREFN, and each of the seven taps has 3.2 pF of MIM capacitance to VSS. The taps settle through the ladder's slowest mode, about 21 ns at tt, and the capacitance is sized so that seven slices kicking together leave well under 2 mV on a tap at the next sampling edge.
+
+Each slice holds a calibration switch, a comparator and its trim array. The comparator's preamplifier is a cascoded nfet_01v8_lvt pair whose common source (VS) is reset to VSS while CLK is low and floats while CLK is high. A MIM capacitor driven from the inverted clock pumps VS about 0.2 V below VSS at the rising edge, so the pair conducts even at the lowest tap. Every charge that the preamplifier outputs (DP and DN) lose during evaluation lands on VS, so the capacitance on VS is a charge budget that sets how far DP and DN fall. A double-tail latch of cross-coupled inverters is released as DP and DN fall, and a set-reset latch holds each decision for a full cycle before a buffer drives the output.
+
+The trim array is a set of switched MOS capacitors on DP and DN, with a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit differs from tap to tap, because the input-referred step follows the pair's operating point.
+
+The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every comparator's input to its own tap for four cycles of settling, and then finds the sign and four magnitude bits of all seven codes at once by successive approximation. Each bit is decided by a majority of nine decisions. Trim codes and CAL_EN change on the falling edge, while the slices reset. The calibration registers sit behind a sky130_fd_sc_hd__dlclkp clock gate that closes when calibration is done, and only the THERM register keeps running.
+
 ## Using the macro
 
 | Port | Direction | Description |
