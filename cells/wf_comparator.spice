@@ -1,6 +1,6 @@
 * wf_comparator charge-pump double-tail comparator
 
-.subckt wf_comparator VDD VSS INP INN CLKC DP DN OUT
+.subckt wf_comparator VDD VSS INP INN CLKC DP DN OUT reservoir=1
 
 * Junction areas assume one finger with 0.29 um of diffusion each side. Wire
 * loads are 0.5 fF for a short net and 1 fF for a net that crosses the slice
@@ -28,8 +28,8 @@ xpre_n DN CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * The cascodes are clocked, so no current flows while VS is reset.
 xcas_p DP CLKC XP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shields INP and INN from DP and DN
 xcas_n DN CLKC XN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xcas_p
-xin_p XP INP VS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ gm at 0.6 V gate; half source area to keep VS diffusion small
-xin_n XN INN VS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ matches xin_p
+xin_p XP INP VS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=2.32 as=1.16 pd=16.6 ps=8.29 $ area for matching, two 4 um fingers; half source area to keep VS diffusion small
+xin_n XN INN VS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=2.32 as=1.16 pd=16.6 ps=8.29 $ matches xin_p
 * The pair alone cannot empty XP and XN at ss, 0 C within the reset phase, and
 * what it leaves depends on the last decision, so both nodes are reset.
 xxr_p XP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties XP within 0.3 ns
@@ -41,20 +41,27 @@ cxn XN VSS 0.5f
 
 * Reset and pump VS
 * The ballast bottom plate sits on VSS, so only the pump plate needs a load.
+* Both MIMs scale with reservoir, which keeps the pump at about 0.2 V below
+* VSS. A higher tap lets VS absorb more charge before the pair turns off, and
+* with the full reservoir DP and DN both collapse onto VS before the latch
+* resolves. The upper taps therefore take a smaller reservoir. The pump sets
+* the smallest, 0.227, where it reaches the kit's 2 um minimum.
 xvs_rst VS CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ VS to VSS within 0.5 ns
-xpump VS CLKP sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, pumps VS about 0.2 V below VSS
-xballast VS VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 227 fF, holds VS low until the latch is released
+xpump VS CLKP sky130_fd_pr__cap_mim_m3_1 w={4.2*sqrt(reservoir)} l={4.2*sqrt(reservoir)} $ 38 fF at reservoir 1, pumps VS about 0.2 V below VSS
+xballast VS VSS sky130_fd_pr__cap_mim_m3_1 w={10.5*sqrt(reservoir)} l={10.5*sqrt(reservoir)} $ 227 fF at reservoir 1, sized from the charge budget at tap 1
 cvs VS VSS 1f
-cpump_bottom CLKP VSS 0.93f
+cpump_bottom CLKP VSS {0.22e-15*reservoir+0.69e-15*sqrt(reservoir)}
 
 * Regenerate in the double-tail latch
+* The latch and release devices are long and wide, because their mismatch is
+* referred to the input through the low gain of the pair at the release point.
 xtail LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch supply in evaluation
-xlat_pp QP QN LT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xlat_pn QN QP LT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlat_pp
-xlat_np QP QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ regeneration
-xlat_nn QN QP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xlat_np
-xrel_p QP DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds QP low until DP falls
-xrel_n QN DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xrel_p
+xlat_pp QP QN LT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, since latch offset is divided by a low preamplifier gain
+xlat_pn QN QP LT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xlat_pp
+xlat_np QP QN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, as xlat_pp
+xlat_nn QN QP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlat_np
+xrel_p QP DP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for matching; its gate also loads DP
+xrel_n QN DN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xrel_p
 clt LT VSS 0.5f
 cqp QP VSS 0.5f
 cqn QN VSS 0.5f

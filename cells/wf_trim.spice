@@ -47,7 +47,7 @@ xdn_m BM DN BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 nf={
 xdn_l CP DN CP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enabled when set towards DP
 .ends wf_trim_weight
 
-.subckt wf_trim VDD VSS DP DN CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 unit=1
+.subckt wf_trim VDD VSS DP DN CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 unit=1 load=0
 
 * Make the complements
 xsb_p SB TRIM_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
@@ -62,6 +62,15 @@ xw3 VDD VSS DP DN TRIM_M3 TRIM_S SB wf_trim_weight weight=8 unit={unit}
 xw2 VDD VSS DP DN TRIM_M2 TRIM_S SB wf_trim_weight weight=4 unit={unit}
 xw1 VDD VSS DP DN TRIM_M1 TRIM_S SB wf_trim_weight weight=2 unit={unit}
 xw0 VDD VSS DP DN TRIM_M0 TRIM_S SB wf_trim_weight weight=1 unit={unit}
+
+* Load DP and DN
+* The fixed load is the trim's own capacitor type, always enabled, so the step
+* tracks process and temperature. The upper taps need it because the VS
+* reservoir cannot shrink below the MIM minimum. The parameter load is its
+* width beyond 0.42 um. Keep every width here and in the weights out of 5 to
+* 7 um, where the kit's nfet_01v8 bin stops ngspice at ss, 85 C and ff, 0 C.
+xload_p VSS DP VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+load} l=0.15 nf={1+floor((0.42+load)/4.5)} ad={(0.42+load)*0.29} as={(0.42+load)*0.29} pd={2*(0.42+load)+0.58} ps={2*(0.42+load)+0.58} $ fixed load, per tap
+xload_n VSS DN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+load} l=0.15 nf={1+floor((0.42+load)/4.5)} ad={(0.42+load)*0.29} as={(0.42+load)*0.29} pd={2*(0.42+load)+0.58} ps={2*(0.42+load)+0.58} $ matches xload_p
 
 * Add the half unit after calibration
 * Switched in on the TRIM_S side once CAL_EN falls, so the search residual is

@@ -24,6 +24,16 @@ Each entry records a design failure met while building the macro: what failed, i
 
 **Overvoltage at ff_cold (not yet mended).** When the trim code changes from +15 to -15 during calibration, the control lines kick DP above VDD and a DP trim capacitor sees 2.44 V from gate to bulk. In conversion, LT is kicked above VDD when CLKB rises and a latch pfet sees 2.09 V. Weaker line drivers let the disabled lines overshoot to 2.19 V while DP precharges, and a 2 um precharge pfet traded one case for the other (2.11 V and 2.31 V), so both were reverted. A series switch under each trim capacitor, so that the control lines see only switch gates, is the likely fix.
 
+**The offset before trim came from the latch side (sigma 39 mV at tap 1).** A scratch study over 16 seeds (tt, code 0, threshold by bisection) gave 39 mV with the first comparator, 33.5 mV with a pair four times larger and 12.6 mV once the release transistors and the latch devices were enlarged as well. The latch's own mismatch is referred to the input through the preamplifier's low gain at the moment of release. The pair is now 8 um by 0.3 um, the release transistors 4 um by 0.3 um and the latch 2 um and 4 um by 0.3 um, which gives 6.6 mV at tap 1.
+
+**The upper taps lost their gain (tap 7 sigma 64 mV, 3 of 16 seeds with no threshold within 100 mV).** The VS reservoir was sized from the charge budget at tap 1, where VS may rise only about 0.3 V before the pair cuts off. At tap 7 VS can rise about 0.9 V, so the same reservoir let the pair empty both DP and DN onto VS (both fell to about 0.23 V by 0.8 ns at tt) before the latch resolved, and the input lost control of the decision. Fixed DP/DN loads helped only partly. The reservoir (pumped MIM and ballast together, so the pump depth is kept) now scales per tap, from 1.5 at tap 1 to 0.24 at tap 7. Tap 7's sigma fell to 9.2 mV and every tap's threshold is monotonic in the code at all four corners (scratch bisection, codes 0, ±1, ±7, ±8, ±15).
+
+**The reservoir cannot scale below 0.227.** The pump capacitor then reaches the kit's 2 um minimum side, so taps 5 to 7 keep a small fixed load on DP and DN (`load` 3 to 7) in place of a smaller reservoir.
+
+**Tap 1 at ss_cold and tap 7 at ff_cold are short of trim range (attempt 1 at decisions_after_trim).** With the per-tap reservoir, the downward range is 25.3 mV at both, against 3.5 sigma of 26.1 mV (tap 1) and 32.3 mV (tap 7). At tap 7, ff_cold, a heavier load stops DP at about 1.03 V so the latch never releases, and more reservoir raises the ss_hot step (reservoir 0.25 with load 7 gives 30.2 mV at ff_cold but a 6.09 mV step at ss_hot). Making the pump independent of the ballast, so that the upper taps can have a smaller reservoir, is the next step.
+
+**Widths of 5 um to 7 um in the trim array abort ngspice at ff_cold.** A load of 5 (5.42 um) and a unit of 0.4 (a 5.86 um trim device) fell into the kit's bad nfet bin. The chosen values avoid it, and `wf_trim` says so.
+
 ## Ladder and clock buffer
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
