@@ -25,7 +25,7 @@ repository so far. Findings S1 to S4 come from the second reading.
        plus an unpumped MIM ballast that together pump VS to about -0.2 V.
      - ``slice_delay`` at ss_cold on tap 1 (VS after the pump and at latch release),
        ``ramp`` at ss_cold
-     - see results
+     - fixed. VS is still below VSS at latch release at ss_cold (``slice_delay``)
    * - R2
      - Tap 1. Fifteen steps must reach 40 mV with no step above 3 mV, a window of 1.125, while
        I/gm spreads by 1.3 to 1.4 over the corners. A unit sized for 3 mV at ff_cold leaves
@@ -34,7 +34,9 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Unit scaled per tap, complementary arrays. A pump level set by a replica of the input
        pair is the planned remedy if the corners still spread the step.
      - ``trim`` bench over the corners
-     - open, listed
+     - open, listed. The per-tap unit, DP/DN load and VS reservoir keep every tap monotonic
+       at all four corners, but the step at tap 1 spreads from 1.29 mV (ff_cold) to 1.99 mV
+       (tt), so no unit gives 3 mV and 40 mV everywhere
    * - R3
      - tt, tap 4, offset -8.9 mV, step 3.0 mV. The search truncates to -2 and leaves -2.9 mV,
        and with 1.7 mV of tap error the decision at tap - 4 mV is wrong.
@@ -43,7 +45,9 @@ repository so far. Findings S1 to S4 come from the second reading.
        within half a step. The ±4 mV row has an error budget with 1 mV of margin.
      - logic bench with offsets at 0.1, 0.49, 0.51 and 0.9 of a step, both signs;
        ``trim_mismatch`` decisions at ±1 to ±4 mV
-     - see results
+     - open, listed. The half unit is built and the logic bench passes, but ``trim_mismatch``
+       has 4 to 6 wrong decisions in every sample, because kickback on the VIN node behind
+       the 50 ohm source moves the thresholds after calibration
    * - R4
      - tt and ss_hot, taps 4 and 5. Seven slices kick in phase, and the ladder's slowest mode
        (6.57 R C) leaves about four times the error of one slice, which calibration cannot see.
@@ -51,7 +55,7 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Tap capacitors of at least 3 pF sized from the seven-slice case. The ``kickback``
        bench runs all seven slices on the ladder.
      - ``kickback`` at ss_cold and ss_hot
-     - see results
+     - fixed. 1.2 mV at ss_cold and 1.1 mV at ss_hot at the next sampling edge
    * - R5
      - Every corner. The d_cosim shim tests bit i with a 32-bit integer, so bits of a wider
        port are garbled and done, cal_en and THERM become copies of trim bits.
@@ -59,7 +63,7 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Every d_cosim port at most 31 bits, port order taken from the header that vlnggen
        writes.
      - loopback deck that walks a one through every bit of every port
-     - see results
+     - fixed. 53 bits walked with none wrong, and a 32-bit port is refused by the build
    * - R6
      - tt, 200 MHz after done. About 80 clocked flip-flops at 46 fJ a cycle draw 0.7 mW, so
        the macro exceeds 1.2 mW.
@@ -75,7 +79,8 @@ repository so far. Findings S1 to S4 come from the second reading.
      - A set-reset output latch in the slice holds each decision for the cycle, and the
        controller captures at the next rising edge.
      - ``ramp`` at ff_cold, flow hold slack
-     - see results
+     - latch built, and ``ramp`` at ff_cold has no wrong code. The flow is not built yet,
+       listed
    * - R8
      - ss, 0 C, tap 1. One-sided trim loading at codes ±15 makes the loaded side fall 19 to
        25% less, so it may never release the latch.
@@ -83,7 +88,7 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Complementary trim arrays keep C_DP + C_DN constant. The VS reservoir keeps 20% margin
        at codes ±15.
      - ``slice_delay`` at ss_cold with the trim at +15 and -15
-     - see results
+     - fixed. Both codes decide correctly and release the latch within 0.97 ns at ss_cold
    * - S1
      - Slice 1 has a 40 mV offset and calibrates at 0 C, then the die warms to 85 C without a
        reset. The offset stays, but the trim's input-referred value follows I/gm and grows by
@@ -92,7 +97,8 @@ repository so far. Findings S1 to S4 come from the second reading.
      - A trim step that tracks temperature (for example through the pump level), and a row
        that loads codes found at 0 C into an 85 C run and the reverse, with mismatch.
      - cross-temperature trim run
-     - open, listed
+     - open, listed. A scratch run of the slice at tt, 1.8 V shows the trim's shift growing
+       by 1.15 (tap 1) and 1.23 (tap 4) from 0 C to 85 C, so the case holds
    * - S2
      - A fixed unit sized for 3.0 mV at the largest corner gives 2.3 mV at the smallest and
        only 35 mV of range, so the replica-set pump level of R2 is certain to be needed, and
@@ -102,7 +108,8 @@ repository so far. Findings S1 to S4 come from the second reading.
        start-up row, and a step spread below 1.12 over the corners is required before the
        slice is drawn.
      - ``trim`` bench over the corners, start-up row of the bias block
-     - open, listed
+     - open, listed. Scratch runs give a step spread of 1.54 at tap 1 and 2.6 at tap 7 over
+       the four corners, so the case holds
    * - S3
      - The ``trim`` bench measures codes 0, ±1, ±7, ±8 and ±15 only. Bit weights of 1, 2.5, 3.5
        and 8 units give the same five thresholds as an ideal array, while the real step from
@@ -120,4 +127,5 @@ repository so far. Findings S1 to S4 come from the second reading.
      - The trim unit is a parameter of the layout script, which generates a separately named
        slice for each tap, each with its own DRC, LVS and extraction.
      - drawn slices per tap
-     - not built yet, listed
+     - not built yet, listed. The schematic already takes the unit, DP/DN load and VS
+       reservoir as parameters of each slice

@@ -16,7 +16,22 @@ wispflash is a 3-bit, 200 MS/s flash ADC hard macro on SKY130 for the receive pa
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/wispflash.toml` of 25 December 2026 on the schematic netlists (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C). Mismatch rows use five fixed seeds at each corner.
+
+| Row | Limit | Figure | Bench and corners | State |
+|---|---|---|---|---|
+| Wrong codes on a 160-sample ramp, typical | 0 samples | 0 | `ramp`, tt | met |
+| Wrong codes on the same ramp, every corner | 0 samples | 0 at every corner | `ramp`, 4 corners | met |
+| Clock cycles from reset release to done | at most 64 | 58 | `ramp`, 4 corners | met |
+| Wrong decisions at ±4 mV after calibration, mismatch | 0 | 4 to 6 | `trim_mismatch`, 4 corners x 5 seeds | missed, pending |
+| Supply power at 200 MS/s, typical (VDD and both references) | at most 1.2 mW | 0.836 mW | `ramp`, tt | met |
+| Clock-to-output at 5 mV overdrive, from the slice's clock input | at most 2.0 ns | 1.216 ns (ss_cold), 1.147 ns (ss_hot) | `slice_delay`, tap 1 | met on the schematic; the extracted slice is not drawn yet |
+| Kickback left on taps 4 and 5 at the next sampling edge | at most 2.0 mV | 1.199 mV (ss_cold), 1.111 mV (ss_hot) | `kickback` | met on the schematic; the extracted slice is not drawn yet |
+| Unknown controller outputs after reset | 0 | 0 | `ctrl_reset`, Icarus | met |
+| Model against the slice at 5 and 50 mV, SNDR | 15%, 18.5 dB | not measured | model | pending |
+| Controller bench around the model, routed flow, slack | 0, 0, 0 ns | not measured | `ctrl_bench`, `ctrl_flow` | pending |
+
+The rows not yet met, and every part of the specification not yet built, are listed with their reasons in `signoff/pending`.
 
 ## Design
 

@@ -53,3 +53,7 @@ Each entry records a design failure met while building the macro: what failed, i
 ## Converter
 
 **Slice 1 ran out of trim range with mismatch (trim_mismatch, tt, sample 3).** Its code saturated at -15 and the decisions at +1 to +4 mV above tap 1 were still wrong, so its offset before trim exceeded the range of about 53 mV. The input pair (nfet_01v8_lvt, 2 um by 0.15 um) is too small for the range. In the same run, slices 6 and 7 missed at 4 mV with small codes, because every slice still had the trim unit of tap 1, and the step grows steeply with the tap voltage.
+
+**Kickback on VIN moves every threshold after calibration (trim_mismatch, every corner).** With the fourth slice cut the trim codes are small and the ramp has no wrong code at any corner, but trim_mismatch reads OUT high at all four negative offsets for most slices, in every sample. The threshold in conversion sits more than 4 mV below the tap, while calibration found it within half a step. During evaluation VS rises, and the input pair's gate-source capacitance couples that onto both inputs. In calibration both inputs hang on the slice's own tap (3.2 pF), so the kick is common to both. In conversion the VIN-side input hangs on the shared VIN node behind the 50 ohm source, which all seven slices kick in phase, so it rises by a few mV more than the tap side at the moment of decision. The larger input pair (8 um by 0.3 um), which cut the offset, also raised this kick. The same mismatch sample at tt with the 50 ohm input resistor set to 1 mohm (a scratch copy of the run) gave no wrong decision at 2, 3 or 4 mV, with the same trim codes, which confirms the cause. The fix has to make calibration see the same kick as conversion (matching impedance in the calibration path) or cut the kick at its source.
+
+**Attempt 2 at decisions_after_trim (scratch, not in the committed design).** A 350 ohm series resistance was put between TAP and the calibration side of the switch, which is the 50 ohm source shared by seven slices kicking in phase, so that calibration sees about the kick that conversion sees. On the same tt sample 1 (a scratch copy of the run with the committed cells otherwise unchanged) the wrong decisions at 4 mV fell from 6 to 1, and at 3 mV from 6 to 1. The one left is slice 7 at +4 mV, which is now corrected too far: its trim code moved from -1 to +2, and its threshold sits above the tap. The kick differs from tap to tap (the upper taps have a smaller VS reservoir, so VS swings further), so the matching resistance needs choosing per tap, or the kick needs cutting at its source, before this goes into the slice and is run over every corner and seed.
