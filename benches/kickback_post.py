@@ -10,24 +10,6 @@ import wfmeasure as wf
 SIGNALS = ["v(xadc.tap4)", "v(xadc.tap5)", "v(xadc.clkc)"]
 
 
-def read_times(path):
-    """Reading times written by the deck, one name and its times a line."""
-    if not os.path.isfile(path):
-        raise wf.MeasureError(f"no reading times {path}")
-    times = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            try:
-                times[fields[0]] = [float(field) for field in fields[1:]]
-            except (IndexError, ValueError):
-                raise wf.MeasureError(f"{path}: cannot read '{line.strip()}'")
-    for key in ("rest", "first", "second", "steady", "clock_edges"):
-        if not times.get(key):
-            raise wf.MeasureError(f"{path}: no {key}")
-    return times
-
-
 def tap_errors_mv(time, table, rest, when):
     """Error of taps 4 and 5 at one instant against their undisturbed values, in mV."""
     errors = []
@@ -38,7 +20,8 @@ def tap_errors_mv(time, table, rest, when):
 
 def measure(folder):
     vdd = wf.corner_vdd()
-    times = read_times(os.path.join(folder, "kickback.par"))
+    times = wf.read_parameters(os.path.join(folder, "kickback.par"),
+                               ["rest", "first", "second", "steady", "clock_edges"])
     table = wf.read_table(os.path.join(folder, "kickback.dat"), SIGNALS)
     time = table["time"]
     rest = times["rest"][0]

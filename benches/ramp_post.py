@@ -12,23 +12,8 @@ SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)", "v(vdd)", "i(vdd)",
            "v(vrefp)", "i(vrefp_source)", "v(vrefn)", "i(vrefn_source)"] + THERM + wf.TRIM_LINES
 
 
-def read_parameters(path):
-    if not os.path.isfile(path):
-        raise wf.MeasureError(f"no parameter file {path}")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 2:
-                raise wf.MeasureError(f"{path}: cannot read '{line.strip()}'")
-            values[fields[0]] = float(fields[1])
-    if "ramp_start" not in values:
-        raise wf.MeasureError(f"{path}: no ramp_start")
-    return values
-
-
 def measure(folder):
-    parameters = read_parameters(os.path.join(folder, "ramp.par"))
+    parameters = wf.read_parameters(os.path.join(folder, "ramp.par"), ["ramp_start"])
     vdd = wf.corner_vdd()
     table = wf.read_table(os.path.join(folder, "ramp.dat"), SIGNALS)
     time = table["time"]
@@ -36,11 +21,12 @@ def measure(folder):
     # Calibration
     cycles, done_time = wf.cal_cycles(time, table["v(clk)"], table["v(rst_n)"], table["v(done)"], vdd)
     print(f"calibration done at {done_time * 1e9:.2f} ns after {cycles} cycles")
-    if done_time >= parameters["ramp_start"]:
+    ramp_start = parameters["ramp_start"][0]
+    if done_time >= ramp_start:
         raise wf.MeasureError("calibration had not finished when the ramp started")
 
     # Conversion
-    edges = wf.sample_edges(time, table["v(clk)"], vdd, parameters["ramp_start"], wf.SAMPLES)
+    edges = wf.sample_edges(time, table["v(clk)"], vdd, ramp_start, wf.SAMPLES)
     therm = [table[name] for name in THERM]
     errors, judged, wrong = wf.code_errors(time, table["v(vin)"], therm, edges, vdd)
     print(f"{judged} of {wf.SAMPLES} samples lie at least 10 mV from a tap")

@@ -32,6 +32,24 @@ def corner_vdd():
     return value
 
 
+def read_parameters(path, required):
+    """Read 'name value [value ...]' lines; every required name needs a value."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no parameter file {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            try:
+                values[fields[0]] = [float(field) for field in fields[1:]]
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}: cannot read '{line.strip()}'")
+    for name in required:
+        if not values.get(name):
+            raise MeasureError(f"{path}: no {name}")
+    return values
+
+
 def read_table(path, names):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):

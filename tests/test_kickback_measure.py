@@ -6,6 +6,8 @@ import sys
 
 import pytest
 
+import post_runner
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(HERE, "..", "benches")
 sys.path.insert(0, BENCHES)
@@ -34,14 +36,7 @@ def record(folder, tap4_error, tap5_error, edges=19, first=(0.0, 0.0)):
 
 
 def figures(folder):
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "kickback_post.py")],
-                            env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)},
-                            capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return result.returncode, values
+    return post_runner.figures("kickback_post.py", folder, VDD)
 
 
 @pytest.mark.parametrize("tap4, tap5", [(1.5e-3, 0.4e-3), (0.4e-3, 1.5e-3)])

@@ -282,3 +282,18 @@ def test_cal_cycles_uses_the_clock_period():
     slow_count = wf.cal_cycles(time, slow, step(time, 12e-9), step(time, 212e-9), VDD)[0]
     assert fast_count == 40
     assert slow_count == 20
+
+
+def test_parameters_read_lists_of_values(tmp_path):
+    path = tmp_path / "a.par"
+    write(path, "start 3e-9\nsteady 1e-9 2e-9\n")
+    values = wf.read_parameters(str(path), ["start", "steady"])
+    assert values == {"start": [3e-9], "steady": [1e-9, 2e-9]}
+
+
+@pytest.mark.parametrize("text", ["", "start\n", "start x\n", "other 1\n"])
+def test_garbled_or_missing_parameters_fail(tmp_path, text):
+    path = tmp_path / "a.par"
+    write(path, text)
+    with pytest.raises(wf.MeasureError):
+        wf.read_parameters(str(path), ["start"])

@@ -6,6 +6,8 @@ import sys
 
 import pytest
 
+import post_runner
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(HERE, "..", "benches")
 VDD = 1.62
@@ -48,14 +50,7 @@ def record(folder, up_delay=1.0e-9, down_delay=1.5e-9, wrong_down=False):
 
 
 def figures(folder):
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "slice_delay_post.py")],
-                            env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)},
-                            capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return result.returncode, values
+    return post_runner.figures("slice_delay_post.py", folder, VDD)
 
 
 @pytest.mark.parametrize("up, down", [(1.0e-9, 1.5e-9), (1.5e-9, 1.0e-9)])
