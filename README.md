@@ -39,7 +39,7 @@ The ladder is eight res_high_po segments of 1 kohm (2.85 um wide, so the resisto
 
 Each slice holds a calibration switch, a comparator and its trim array. The comparator's preamplifier is a cascoded nfet_01v8_lvt pair whose common source (VS) is reset to VSS while CLK is low and floats while CLK is high. A MIM capacitor driven from the inverted clock pumps VS about 0.2 V below VSS at the rising edge, so the pair conducts even at the lowest tap. Every charge that the preamplifier outputs (DP and DN) lose during evaluation lands on VS, so the capacitance on VS is a charge budget that sets how far DP and DN fall. A double-tail latch of cross-coupled inverters is released as DP and DN fall, and a set-reset latch holds each decision for a full cycle before a buffer drives the output.
 
-The trim array is a set of switched MOS capacitors on DP and DN, with a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit differs from tap to tap, because the input-referred step follows the pair's operating point.
+The trim array is a set of switched MOS capacitors on DP and DN, with a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and a small fixed load on DP and DN are set for each tap, because the pair can push about three times as much charge onto VS at the top tap as at the bottom one before it cuts off, and the input-referred trim step follows that charge. A smaller reservoir at the upper taps keeps DP and DN from both emptying onto VS before the latch decides.
 
 The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every comparator's input to its own tap for four cycles of settling, and then finds the sign and four magnitude bits of all seven codes at once by successive approximation. Each bit is decided by a majority of nine decisions. Trim codes and CAL_EN change on the falling edge, while the slices reset. The calibration registers sit behind a sky130_fd_sc_hd__dlclkp clock gate that closes when calibration is done, and only the THERM register keeps running.
 
@@ -59,7 +59,7 @@ After you release RST_N, the controller ties every comparator's input to its own
 
 ## Building and checking
 
-The project needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges the project, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+The project needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The controller's flow and the drawn slice will add Yosys, OpenROAD, Magic, netgen and KLayout. `signoff run` judges the project, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 Run the typical-corner ramp, which calibrates the converter and prints its codes and figures:
 
