@@ -95,7 +95,7 @@ tran 50p 100.2n
 * Write the record and the reading times for the measurement script
 set wr_singlescale
 set wr_vecnames
-wrdata kickback.dat v(xadc.tap4) v(xadc.tap5) v(xadc.clkc)
+wrdata kickback.dat v(xadc.tap4) v(xadc.tap5) v(xadc.clkc) v(out4) v(out5)
 echo "rest 9.9e-9" > kickback.par
 echo "first 30e-9" >> kickback.par
 echo "second 35e-9" >> kickback.par

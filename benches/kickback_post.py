@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wfmeasure as wf
 
-SIGNALS = ["v(xadc.tap4)", "v(xadc.tap5)", "v(xadc.clkc)"]
+SIGNALS = ["v(xadc.tap4)", "v(xadc.tap5)", "v(xadc.clkc)", "v(out4)", "v(out5)"]
 
 
 def tap_errors_mv(time, table, rest, when):
@@ -31,6 +31,12 @@ def measure(folder):
     edges = [t for t in wf.crossings(time, table["v(xadc.clkc)"], vdd / 2) if t <= max(times["steady"])]
     if len(edges) < needed:
         raise wf.MeasureError(f"{len(edges)} clock edges reached the slices, {needed} expected")
+
+    # The slices must be deciding: VIN is 5 mV above tap 4 and far below tap 5
+    for when in times["steady"]:
+        decided = (wf.logic_at(time, table["v(out4)"], when, vdd), wf.logic_at(time, table["v(out5)"], when, vdd))
+        if decided != (1, 0):
+            raise wf.MeasureError(f"slices 4 and 5 read {decided} at {when:.3g} s, not (1, 0)")
 
     # Errors after CAL_EN falls and in steady state
     first = max(tap_errors_mv(time, table, rest, times["first"][0]))

@@ -18,6 +18,11 @@ xladder VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS wf_ladder
 xclk VDD VSS CLK CLKC wf_clkbuf
 
 * Slices
+* Per tap, the unit sets a trim step near 2.8 mV at tt, the reservoir keeps the
+* charge that VS can take before the pair cuts off about equal at every tap, and
+* taps 5 to 7, where the reservoir reaches its 0.227 floor, add a DP/DN load.
+* These values keep every tap's threshold monotonic in the code at all four
+* corners, with steps of 1.29 mV to 5.74 mV (scratch threshold searches).
 xs1 VDD VSS VIN TAP1 CLKC CAL_EN TRIM_S1 TRIM_M1_3 TRIM_M1_2 TRIM_M1_1 TRIM_M1_0 OUT1 wf_slice unit=0.6 load=0 reservoir=1.5
 xs2 VDD VSS VIN TAP2 CLKC CAL_EN TRIM_S2 TRIM_M2_3 TRIM_M2_2 TRIM_M2_1 TRIM_M2_0 OUT2 wf_slice unit=0.6 load=0 reservoir=0.9
 xs3 VDD VSS VIN TAP3 CLKC CAL_EN TRIM_S3 TRIM_M3_3 TRIM_M3_2 TRIM_M3_1 TRIM_M3_0 OUT3 wf_slice unit=0.55 load=0 reservoir=0.65

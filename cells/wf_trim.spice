@@ -35,6 +35,9 @@ xcn_n CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 cbm BM VSS 0.5f
 ccp CP VSS 0.5f
 ccn CN VSS 0.5f
+cbb BB VSS 0.3f
+cep EP VSS 0.3f
+cen EN VSS 0.3f
 
 * Load DP
 xdp_h CP DP CP VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 nf={1+floor((0.42+1.7*unit*weight)/4.5)} ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DP

@@ -17,9 +17,9 @@ VDD = 1.8
 TIMES = "rest 9.9e-9\nfirst 30e-9\nsecond 35e-9\nsteady 90e-9 95e-9 100e-9\nclock_edges 18\n"
 
 
-def record(folder, tap4_error, tap5_error, edges=19, first=(0.0, 0.0)):
+def record(folder, tap4_error, tap5_error, edges=19, first=(0.0, 0.0), decisions=(1, 0)):
     """Taps at 0.9 V and 1.0 V, kicked by a given error at the steady readings."""
-    lines = [" time v(xadc.tap4) v(xadc.tap5) v(xadc.clkc)"]
+    lines = [" time v(xadc.tap4) v(xadc.tap5) v(xadc.clkc) v(out4) v(out5)"]
     step = 0.05e-9
     for index in range(int(101e-9 / step) + 1):
         t = index * step
@@ -30,7 +30,7 @@ def record(folder, tap4_error, tap5_error, edges=19, first=(0.0, 0.0)):
             tap4, tap5 = 0.9 + first[0], 1.0 + first[1]
         if t >= 85e-9:
             tap4, tap5 = 0.9 - tap4_error, 1.0 + tap5_error
-        lines.append(f" {t:.6e} {tap4:.9f} {tap5:.9f} {clock:.3f}")
+        lines.append(f" {t:.6e} {tap4:.9f} {tap5:.9f} {clock:.3f} {VDD * decisions[0]:.3f} {VDD * decisions[1]:.3f}")
     (folder / "kickback.dat").write_text("\n".join(lines) + "\n")
     (folder / "kickback.par").write_text(TIMES)
 
@@ -76,6 +76,14 @@ def test_garbled_reading_times_fail(tmp_path, text):
 def test_reading_past_the_record_fails(tmp_path):
     record(tmp_path, 0.1e-3, 0.1e-3)
     (tmp_path / "kickback.par").write_text(TIMES.replace("100e-9", "140e-9"))
+    code, values = figures(tmp_path)
+    assert code != 0
+    assert "kick_mv" not in values
+
+
+@pytest.mark.parametrize("decisions", [(0, 0), (1, 1), (0, 1)])
+def test_slices_that_do_not_decide_fail(tmp_path, decisions):
+    record(tmp_path, 0.1e-3, 0.1e-3, decisions=decisions)
     code, values = figures(tmp_path)
     assert code != 0
     assert "kick_mv" not in values
