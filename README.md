@@ -26,7 +26,7 @@ All figures below come from one `signoff run signoff/wispflash.toml` of 25 Decem
 | Wrong decisions at ±4 mV after calibration, mismatch | 0 | 4 to 6 | `trim_mismatch`, 4 corners x 5 seeds | missed, pending |
 | Supply power at 200 MS/s, typical (VDD and both references) | at most 1.2 mW | 0.836 mW | `ramp`, tt | met |
 | Clock-to-output at 5 mV overdrive, from the slice's clock input | at most 2.0 ns | 1.216 ns (ss_cold), 1.147 ns (ss_hot) | `slice_delay`, tap 1 | met on the schematic; the extracted slice is not drawn yet |
-| Kickback left on taps 4 and 5 at the next sampling edge | at most 2.0 mV | 1.199 mV (ss_cold), 1.111 mV (ss_hot) | `kickback` | met on the schematic; the extracted slice is not drawn yet |
+| Kickback left on taps 4 and 5 at the next sampling edge | at most 2.0 mV | 1.199 mV (ss_cold), 1.112 mV (ss_hot) | `kickback` | met on the schematic; the extracted slice is not drawn yet |
 | Unknown controller outputs after reset | 0 | 0 | `ctrl_reset`, Icarus | met |
 | Model against the slice at 5 and 50 mV, SNDR | 15%, 18.5 dB | not measured | model | pending |
 | Controller bench around the model, routed flow, slack | 0, 0, 0 ns | not measured | `ctrl_bench`, `ctrl_flow` | pending |
