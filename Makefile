@@ -40,11 +40,49 @@ test: cosim
 	$(PYTHON) -m pytest -v tests
 
 # Typical-corner ramp with its codes
-ramp: cosim
+ramp: cosim layout
 	signoff sim $(CONFIG) ramp --corner tt
 
+# Trim search of every slice at the four corners
+.PHONY: trim_all cross_temperature
+
+trim_all: layout
+	TRIM_SLICES="1 2 3 4 5 6 7" signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/trim_all
+
+# Trim codes found at 0 C applied at 85 C and the reverse, with mismatch
+cross_temperature:
+	for corner in tt ss_cold; do \
+	  $(PYTHON) benches/cross_temperature.py --corner $$corner --out build/cross_temperature/$$corner || exit 1; \
+	done
+
+# Kick studies of the schematic slices
+.PHONY: kick_charge cal_conv
+STUDIES := benches/studies.toml
+
+kick_charge:
+	signoff sim $(STUDIES) kick_charge --schematic --corner tt,ff_cold -j 2 --out build/studies/kick_charge
+
+cal_conv:
+	signoff sim $(STUDIES) cal_conv --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/studies/cal_conv
+
+# Each block's shortest bench at the crossings of the ranges, on the drawn slices
+.PHONY: crossings
+crossings: cosim layout
+	signoff sim $(STUDIES) slice_delay kickback stress --corner ff_low_hot,ss_rc_low,ff_rc_high -j 4 --out build/studies/crossings
+
+# Slice layouts, one GDS for each tap
+.PHONY: layout layout_png
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/wf_slice.py --out build/layout
+
+# Picture of slice 1 for the documents
+layout_png: layout
+	$(LAYOUT_PYTHON) layout/wf_slice_png.py build/layout/wf_slice1.gds doc/wf_slice1_drawn_layout.png --width 1400
+
 # Whole sign-off
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 pending:

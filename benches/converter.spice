@@ -2,7 +2,7 @@
 
 .include ../cells/wf_analog.spice
 .include wf_ctrl_io.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 Vdd vdd 0 {vdd}

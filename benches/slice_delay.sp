@@ -1,7 +1,7 @@
 * wispflash slice clock-to-output on tap 1
 
 .include ../cells/wf_ladder.spice
-.include ../cells/wf_slice.spice
+.include ../cells/wf_slices.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
@@ -14,7 +14,7 @@ vrefn vrefn 0 0.5
 
 * Ladder and the slice on tap 1
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 wf_ladder
-xs vdd 0 vin tap1 clkc cal_en trim_s trim_m3 trim_m2 trim_m1 trim_m0 out wf_slice unit=0.6 load=0 reservoir=1.5
+xs vdd 0 vin tap1 clkc cal_en trim_s trim_m3 trim_m2 trim_m1 trim_m0 out wf_slice1
 xload out 0 0 vddd vddd load sky130_fd_sc_hd__buf_1
 
 * Clock, rising at 2.5 ns and every 5 ns after

@@ -11,6 +11,24 @@ SIGNALS = ["v(clkc)", "v(out)", "v(xs.xcomp.vs)", "v(xs.xcomp.qp)", "v(xs.xcomp.
 LATCH_SIDES = {"qp": "v(xs.xcomp.qp)", "qn": "v(xs.xcomp.qn)"}
 
 
+def drawn_name(name):
+    """An inner node as the extracted slice names it (v(xs.xcomp_vs) for v(xs.xcomp.vs))."""
+    path = name[2:-1].split(".")
+    return name if len(path) < 3 else f"v({path[0]}.{'_'.join(path[1:])})"
+
+
+def read_record(path):
+    """The record under the schematic's names, whether the slice was drawn or not."""
+    header = []
+    if os.path.isfile(path):
+        with open(path) as handle:
+            header = [name.lower() for name in handle.readline().split()]
+    if all(name in header for name in SIGNALS):
+        return wf.read_table(path, SIGNALS)
+    table = wf.read_table(path, [drawn_name(name) for name in SIGNALS])
+    return {name: table[drawn_name(name)] for name in SIGNALS} | {"time": table["time"]}
+
+
 def read_plan(path):
     """Cases, pump window and latch releases written by the deck."""
     if not os.path.isfile(path):
@@ -59,7 +77,7 @@ def case_delay(time, table, vdd, edge_number, rising, start, stop):
 def measure(folder):
     vdd = wf.corner_vdd()
     plan = read_plan(os.path.join(folder, "slice_delay.par"))
-    table = wf.read_table(os.path.join(folder, "slice_delay.dat"), SIGNALS)
+    table = read_record(os.path.join(folder, "slice_delay.dat"))
     time = table["time"]
 
     # Time every case

@@ -12,6 +12,19 @@ SLICES = range(1, 8)
 OUTPUTS = [f"v(out{k})" for k in SLICES]
 SIGNALS = ["v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + OUTPUTS + wf.TRIM_LINES
 
+# The per-tap trim units are chosen for about this step at tt. The offset
+# before trim is read from the code with it, so it holds to about half a step
+# at tt and less closely at the other corners.
+NOMINAL_STEP_MV = 2.8
+
+
+def offset_before_trim_mv(code, sign, step_mv):
+    """Offset that the code found, with the half unit on the TRIM_S side: the code cancels it."""
+    if sign not in (0, 1) or abs(code) > 15 or (code > 0 and not sign) or (code < 0 and sign):
+        raise wf.MeasureError(f"code {code} does not agree with TRIM_S {sign}")
+    shift = (abs(code) + 0.5) * step_mv
+    return -shift if sign else shift
+
 
 def measure(folder):
     vdd = wf.corner_vdd()
@@ -36,11 +49,14 @@ def measure(folder):
             wrong[abs(offset)] += 1
             print(f"slice {number}, {offset:+d} mV: OUT read {level}, expected {expected}")
 
-    # Codes found by calibration
+    # Codes found by calibration, and the offsets that they cancel
     codes = wf.trim_codes(time, table, edges[0], vdd)
+    signs = [wf.logic_at(time, table[name], edges[0], vdd) for name in wf.TRIM_SIGNS]
 
     for number, code in zip(SLICES, codes):
         wf.report(f"trim_code_{number}", code)
+    for number, code, sign in zip(SLICES, codes, signs):
+        wf.report(f"offset_before_trim_mv_{number}", offset_before_trim_mv(code, sign, NOMINAL_STEP_MV), 4)
     for size in (1, 2, 3):
         wf.report(f"wrong_{size}mv", wrong[size])
     wf.report("cal_cycles", cycles)

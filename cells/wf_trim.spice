@@ -1,54 +1,100 @@
 * wf_trim offset trim on DP and DN
 
-.subckt wf_trim_weight VDD VSS DP DN B S SB weight=1 unit=1
+.subckt wf_trim_decode VDD VSS B S SB BB CP CN
 
-* Each weight has three MOS capacitors a side (gate on DP or DN, source and
-* drain on a control line that is low when the capacitor is enabled), of widths
-* 0.42 um, 0.42 um plus half the weight and 0.42 um plus the weight. Exactly one
-* of the three is enabled on each side at every code, and the widths on DP
-* mirror those on DN, so C_DP + C_DN does not depend on the code. A set bit
-* moves one weight from the side against TRIM_S to the side it selects.
-* One unit is 1.7 um of width times the parameter unit. Wide capacitors are
-* split into fingers below 4.5 um, because the kit's nfet_01v8 fails its
-* parameter check for single fingers of 5 um to 7 um at ss, 85 C and ff, 0 C.
-
-* Decode the control lines
-* Every control line is driven by an inverter, so its pull-up and pull-down do
-* not depend on TRIM_S; DP and DN couple into these lines through the
-* capacitors.
+* BB is high while the bit is clear, CP while it is set towards DP and CN while
+* it is set towards DN. Each line is an inverter output, and no gate has a
+* series stack.
 xbb_p BB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xbb_n BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-* EP is B when TRIM_S is set and EN is B when it is clear, each passed by a
-* transmission gate and pulled low otherwise.
-xep_n B S EP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_p B SB EP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xep_off EP SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_n B SB EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_p B S EN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xen_off EN S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-xbm_p BM BB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-xbm_n BM BB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-xcp_p CP EP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-xcp_n CP EP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-xcn_p CN EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-xcn_n CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the line against DP and DN
-cbm BM VSS 0.5f
-ccp CP VSS 0.5f
-ccn CN VSS 0.5f
-cbb BB VSS 0.3f
-cep EP VSS 0.3f
-cen EN VSS 0.3f
+
+* Select BB by the sign
+xpp_n BB S PP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xpp_p BB SB PP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xpp_off PP S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xpn_n BB SB PN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xpn_p BB S PN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+xpn_off PN SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+
+* Drive the switch lines
+xcp_p CP PP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
+xcp_n CP PP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
+xcn_p CN PN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
+xcn_n CN PN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
+cbb BB VSS 1f
+ccp CP VSS 1f
+ccn CN VSS 1f
+cpp PP VSS 0.3f
+cpn PN VSS 0.3f
+
+.ends wf_trim_decode
+
+.subckt wf_trim_weight VDD VSS DP DN B S SB weight=1 unit=1
+
+* Each capacitor has its gate on DP or DN and its channel side grounded through
+* an nfet switch. While it is out, a pfet shorts it to DP or DN, so its channel
+* side never floats and the control lines drive only gates. The pfet wells sit
+* on DP and DN. A switch that opens while DP is still low can leave the channel
+* side a little below VSS, and with the well on VDD the pfet's drain junction
+* would then see more than 1.98 V at ff, 1.98 V.
+* A weight has three capacitors a side, a base of 0.42 um, the base plus half
+* the weight and the base plus the weight. Exactly one is in on each side at
+* every code, and the widths on DP mirror those on DN, so C_DP + C_DN does not
+* depend on the code. The 0.5 um gate keeps the channel side's junctions, which
+* load DP while a capacitor is out, small against its capacitance. One unit is
+* 0.51 um of width.
+xdecode VDD VSS B S SB BB CP CN wf_trim_decode
 
 * Load DP
-xdp_h CP DP CP VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 nf={1+floor((0.42+1.7*unit*weight)/4.5)} ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DP
-xdp_m BM DP BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 nf={1+floor((0.42+0.85*unit*weight)/4.5)} ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
-xdp_l CN DP CN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enabled when set towards DN
+xdp_h GDPH DP GDPH VSS sky130_fd_pr__nfet_01v8 w={0.42+0.51*unit*weight} l=0.5 nf={1+floor((0.42+0.51*unit*weight)/4.5)} ad={(0.42+0.51*unit*weight)*0.29} as={(0.42+0.51*unit*weight)*0.29} pd={2*(0.42+0.51*unit*weight)+0.58} ps={2*(0.42+0.51*unit*weight)+0.58} $ in when set towards DP
+xdp_m GDPM DP GDPM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.255*unit*weight} l=0.5 nf={1+floor((0.42+0.255*unit*weight)/4.5)} ad={(0.42+0.255*unit*weight)*0.29} as={(0.42+0.255*unit*weight)*0.29} pd={2*(0.42+0.255*unit*weight)+0.58} ps={2*(0.42+0.255*unit*weight)+0.58} $ in when clear
+xdp_l GDPL DP GDPL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ in when set towards DN
+xsdp_h GDPH CP VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdp_m GDPM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdp_l GDPL CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdp_h GDPH CP DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdp_m GDPM BB DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdp_l GDPL CN DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * Load DN
-xdn_h CN DN CN VSS sky130_fd_pr__nfet_01v8 w={0.42+1.7*unit*weight} l=0.15 nf={1+floor((0.42+1.7*unit*weight)/4.5)} ad={(0.42+1.7*unit*weight)*0.29} as={(0.42+1.7*unit*weight)*0.29} pd={2*(0.42+1.7*unit*weight)+0.58} ps={2*(0.42+1.7*unit*weight)+0.58} $ enabled when set towards DN
-xdn_m BM DN BM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.85*unit*weight} l=0.15 nf={1+floor((0.42+0.85*unit*weight)/4.5)} ad={(0.42+0.85*unit*weight)*0.29} as={(0.42+0.85*unit*weight)*0.29} pd={2*(0.42+0.85*unit*weight)+0.58} ps={2*(0.42+0.85*unit*weight)+0.58} $ enabled when clear
-xdn_l CP DN CP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enabled when set towards DP
+xdn_h GDNH DN GDNH VSS sky130_fd_pr__nfet_01v8 w={0.42+0.51*unit*weight} l=0.5 nf={1+floor((0.42+0.51*unit*weight)/4.5)} ad={(0.42+0.51*unit*weight)*0.29} as={(0.42+0.51*unit*weight)*0.29} pd={2*(0.42+0.51*unit*weight)+0.58} ps={2*(0.42+0.51*unit*weight)+0.58} $ in when set towards DN
+xdn_m GDNM DN GDNM VSS sky130_fd_pr__nfet_01v8 w={0.42+0.255*unit*weight} l=0.5 nf={1+floor((0.42+0.255*unit*weight)/4.5)} ad={(0.42+0.255*unit*weight)*0.29} as={(0.42+0.255*unit*weight)*0.29} pd={2*(0.42+0.255*unit*weight)+0.58} ps={2*(0.42+0.255*unit*weight)+0.58} $ in when clear
+xdn_l GDNL DN GDNL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ in when set towards DP
+xsdn_h GDNH CN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdn_m GDNM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdn_l GDNL CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdn_l GDNL CP DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
 .ends wf_trim_weight
+
+.subckt wf_trim_large VDD VSS DP DN B S SB weight=1 unit=1
+
+* The weights of 4 and 8 are wide enough to need no base, so each side has two
+* capacitors, of half the weight and the whole weight. This takes the base and
+* its junctions off DP and DN. Without a base the switch and short junctions no
+* longer cancel, and the weight of 4 came out 0.3 of a step light at tap 1 and
+* 0.8 at tap 7 (trim search, tt), so both capacitors are 0.16 um wider.
+xdecode VDD VSS B S SB BB CP CN wf_trim_decode
+
+* Load DP
+xdp_h GDPH DP GDPH VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.51*unit*weight)} l=0.5 nf={1+floor((0.16+0.51*unit*weight)/4.5)} ad={(0.16+0.51*unit*weight)*0.29} as={(0.16+0.51*unit*weight)*0.29} pd={2*(0.16+0.51*unit*weight)+0.58} ps={2*(0.16+0.51*unit*weight)+0.58} $ in when set towards DP
+xdp_m GDPM DP GDPM VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.255*unit*weight)} l=0.5 nf={1+floor((0.16+0.255*unit*weight)/4.5)} ad={(0.16+0.255*unit*weight)*0.29} as={(0.16+0.255*unit*weight)*0.29} pd={2*(0.16+0.255*unit*weight)+0.58} ps={2*(0.16+0.255*unit*weight)+0.58} $ in when clear
+xsdp_h GDPH CP VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdp_m GDPM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xqdp_h GDPH CP DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdp_m GDPM BB DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* Load DN
+xdn_h GDNH DN GDNH VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.51*unit*weight)} l=0.5 nf={1+floor((0.16+0.51*unit*weight)/4.5)} ad={(0.16+0.51*unit*weight)*0.29} as={(0.16+0.51*unit*weight)*0.29} pd={2*(0.16+0.51*unit*weight)+0.58} ps={2*(0.16+0.51*unit*weight)+0.58} $ in when set towards DN
+xdn_m GDNM DN GDNM VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.255*unit*weight)} l=0.5 nf={1+floor((0.16+0.255*unit*weight)/4.5)} ad={(0.16+0.255*unit*weight)*0.29} as={(0.16+0.255*unit*weight)*0.29} pd={2*(0.16+0.255*unit*weight)+0.58} ps={2*(0.16+0.255*unit*weight)+0.58} $ in when clear
+xsdn_h GDNH CN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xsdn_m GDNM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
+xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+.ends wf_trim_large
 
 .subckt wf_trim VDD VSS DP DN CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 unit=1 load=0
 
@@ -61,17 +107,16 @@ csb SB VSS 0.5f
 crun RUN VSS 0.5f
 
 * Place the binary weights
-xw3 VDD VSS DP DN TRIM_M3 TRIM_S SB wf_trim_weight weight=8 unit={unit}
-xw2 VDD VSS DP DN TRIM_M2 TRIM_S SB wf_trim_weight weight=4 unit={unit}
+xw3 VDD VSS DP DN TRIM_M3 TRIM_S SB wf_trim_large weight=8 unit={unit}
+xw2 VDD VSS DP DN TRIM_M2 TRIM_S SB wf_trim_large weight=4 unit={unit}
 xw1 VDD VSS DP DN TRIM_M1 TRIM_S SB wf_trim_weight weight=2 unit={unit}
 xw0 VDD VSS DP DN TRIM_M0 TRIM_S SB wf_trim_weight weight=1 unit={unit}
 
 * Load DP and DN
-* The fixed load is the trim's own capacitor type, always enabled, so the step
-* tracks process and temperature. The upper taps need it because the VS
-* reservoir cannot shrink below the MIM minimum. The parameter load is its
-* width beyond 0.42 um. Keep every width here and in the weights out of 5 to
-* 7 um, where the kit's nfet_01v8 bin stops ngspice at ss, 85 C and ff, 0 C.
+* The fixed load is a plain MOS capacitor, always in, that lowers the step at
+* the upper taps. The parameter load is its width beyond 0.42 um. Keep every
+* width here out of 5 to 7 um, where the kit's nfet_01v8 bin stops ngspice at
+* ss, 85 C and ff, 0 C.
 xload_p VSS DP VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+load} l=0.15 nf={1+floor((0.42+load)/4.5)} ad={(0.42+load)*0.29} as={(0.42+load)*0.29} pd={2*(0.42+load)+0.58} ps={2*(0.42+load)+0.58} $ fixed load, per tap
 xload_n VSS DN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+load} l=0.15 nf={1+floor((0.42+load)/4.5)} ad={(0.42+load)*0.29} as={(0.42+load)*0.29} pd={2*(0.42+load)+0.58} ps={2*(0.42+load)+0.58} $ matches xload_p
 

@@ -4,7 +4,8 @@ wispflash design review
 The plan was reviewed before any circuit was designed, and again later by reading the plan
 and the specification. Each finding below has a failing case worked by hand, the fix that the
 plan took, and the test or run that covers it. The state says what has been run in this
-repository so far. Findings S1 to S4 come from the second reading.
+repository so far. Findings S1 to S4 come from the second reading, and T1 to T5 from a
+review of the plan as revised after the first cut, with the first cut's netlists and figures.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +35,8 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Unit scaled per tap, complementary arrays. A pump level set by a replica of the input
        pair is the planned remedy if the corners still spread the step.
      - ``trim`` bench over the corners
-     - open, listed. The per-tap unit, DP/DN load and VS reservoir keep every tap monotonic
-       at all four corners, but the step at tap 1 spreads from 1.29 mV (ff_cold) to 1.99 mV
-       (tt), so no unit gives 3 mV and 40 mV everywhere
+     - open, listed. On the drawn slices the largest step of slices 1 and 7 is 2.3 mV to 3.0 mV
+       at the four corners, but the range each way is 15 mV to 28 mV, against 40 mV
    * - R3
      - tt, tap 4, offset -8.9 mV, step 3.0 mV. The search truncates to -2 and leaves -2.9 mV,
        and with 1.7 mV of tap error the decision at tap - 4 mV is wrong.
@@ -55,7 +55,8 @@ repository so far. Findings S1 to S4 come from the second reading.
      - Tap capacitors of at least 3 pF sized from the seven-slice case. The ``kickback``
        bench runs all seven slices on the ladder.
      - ``kickback`` at ss_cold and ss_hot
-     - fixed. 1.2 mV at ss_cold and 1.1 mV at ss_hot at the next sampling edge
+     - fixed. On the drawn slices, after calibration, 0.231 mV at ss_cold and 0.240 mV at ss_hot
+       at the next sampling edge
    * - R5
      - Every corner. The d_cosim shim tests bit i with a 32-bit integer, so bits of a wider
        port are garbled and done, cal_en and THERM become copies of trim bits.
@@ -118,7 +119,8 @@ repository so far. Findings S1 to S4 come from the second reading.
      - The bench also measures codes ±2, ±3, ±4 and ±14, and takes the largest step from
        adjacent codes only.
      - ``trim`` bench
-     - not built yet, listed
+     - built. The ``trim`` bench measures every one of those codes and takes the largest step
+       from adjacent codes only
    * - S4
      - Tap 7 has about three times the pair overdrive of tap 1, so the same trim unit gives a
        step about three times larger. One drawn slice has one fixed unit, so the upper taps
@@ -127,5 +129,56 @@ repository so far. Findings S1 to S4 come from the second reading.
      - The trim unit is a parameter of the layout script, which generates a separately named
        slice for each tap, each with its own DRC, LVS and extraction.
      - drawn slices per tap
-     - not built yet, listed. The schematic already takes the unit, DP/DN load and VS
-       reservoir as parameters of each slice
+     - fixed. Seven slice cells are drawn from one routine with each tap's values, and each
+       passes DRC and LVS and is extracted
+   * - T1
+     - The pair's headroom before cut-off is about 0.3 V at tap 1 and 0.9 V at tap 7, so one
+       bias level shared by every slice would need about eight times more swing at tap 7 than
+       at tap 1 to hold the step, more than the pump's whole depth.
+     - high
+     - ``wf_bias`` corrects each tap on its own, with the lever chosen from the step's
+       measured sensitivity to process, supply and temperature at taps 1, 4 and 7.
+     - ``trim`` at slices 1 and 7 over the four corners, ``make trim_all`` for every slice
+     - open, listed. Three ``wf_bias`` attempts failed and the block is not in the design. On the
+       drawn slices the ``trim`` bench meets the 3 mV step at slices 1 and 7 at every corner, but the
+       range is 15 mV to 28 mV each way against 40 mV
+   * - T2
+     - ss_hot and ff_cold. A res_high_po copy of the 50 ohm source moves 14% to 19% at the
+       resistor corners while the source does not, which leaves 0.6 mV to 1.3 mV of the kick
+       shift, and with the tap term the ss_cold budget at tap 4 adds up to 4.1 mV.
+     - high
+     - The kick is cut at its source by devices in a fixed ratio to the input pair, and the
+       budget gives the VIN kick 0.3 mV and the tap term 1.2 mV.
+     - ``make cal_conv`` (threshold of every slice in calibration and in conversion, no
+       mismatch, four corners), ``trim_mismatch`` at every corner and seed
+     - open, listed. Kick cancellers at the source (a copy of the input device on each input,
+       driven from CLKB) are in the design; ``make cal_conv`` gives at most 1.9 mV at tt and 6.9 mV at
+       ss_cold on the final cells, against the 0.3 mV share
+   * - T3
+     - ss, 1.62 V, tap 1, calibrated at 0 C with a 2.67 mV step at code 9.5. If the step
+       reaches 3.0 mV at 85 C, the threshold moves by 3 mV, and with the residual it lands
+       4.5 mV off.
+     - high
+     - ``wf_bias`` also targets the trim's drift from 0 C to 85 C (at most 5%). A
+       cross-temperature run gives the worst error, and the datasheet the temperature change
+       after which RST_N must be pulsed.
+     - ``make cross_temperature``, ``trim`` at 0 C and 85 C
+     - open, listed. The trim drifts 12% to 33% from 0 C to 85 C; the cross-temperature run at tt
+       gives 4.07 mV, so the datasheet must ask for a new RST_N pulse after about 83 C of change
+   * - T4
+     - The power table counted ``wf_bias`` twice and gave the slices less than the first cut
+       drew (760 uW against 836 uW measured).
+     - medium
+     - One line for ``ramp.power_mw`` with ``wf_bias`` in it (950 uW), one for the logic
+       (100 uW), and a 30 uA quiescent target for ``wf_bias``.
+     - ``ramp`` at tt, the power goal with the logic
+     - open, listed. ``wf_bias`` is not built, and ``ramp`` gives 1.708 mW at tt on the drawn
+       slices, over the 1.2 mW limit
+   * - T5
+     - The CI budget was full before the ``trim``, ``bias_startup``, model and layout runs
+       and the faults were counted: about 300 CPU minutes.
+     - medium
+     - Start-up clocks the slices only over its last 200 ns, faults aim at short benches,
+       ``trim_mismatch`` is shortened first, and 60 minutes is the hard limit.
+     - a timed CI run on a clean clone
+     - CI_STATE

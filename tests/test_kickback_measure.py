@@ -1,38 +1,34 @@
 """Tests of the kickback measurement on taps with known errors"""
 
-import os
-import subprocess
-import sys
-
 import pytest
 
 import post_runner
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-BENCHES = os.path.join(HERE, "..", "benches")
-sys.path.insert(0, BENCHES)
-import kickback_post as post
-
 VDD = 1.8
-TIMES = "rest 9.9e-9\nfirst 30e-9\nsecond 35e-9\nsteady 90e-9 95e-9 100e-9\nclock_edges 18\n"
+PLAN = "rest 0\nsteady_edges 3\nconversion_edges 15\n"
+RELEASE = 300e-9
+END = 420e-9
 
 
-def record(folder, tap4_error, tap5_error, edges=19, first=(0.0, 0.0), decisions=(1, 0)):
-    """Taps at 0.9 V and 1.0 V, kicked by a given error at the steady readings."""
-    lines = [" time v(xadc.tap4) v(xadc.tap5) v(xadc.clkc) v(out4) v(out5)"]
+def record(folder, tap4_error, tap5_error, edges=24, first=(0.0, 0.0), decisions=(1, 0), releases=True):
+    """Taps at 0.9 V and 1.0 V, calibration released at 300 ns, kicked by a given error from 380 ns."""
+    lines = [" time v(xadc.tap4) v(xadc.tap5) v(xadc.clkc) v(cal_en) v(out4) v(out5)"]
     step = 0.05e-9
-    for index in range(int(101e-9 / step) + 1):
+    for index in range(int(END / step) + 1):
         t = index * step
-        phase = (t - 10e-9) % 5e-9
-        clock = VDD if t >= 10e-9 and phase < 2.5e-9 and (t - 10e-9) / 5e-9 < edges else 0.0
+        phase = (t - 300.05e-9) % 5e-9
+        clock = VDD if t >= 300.05e-9 and phase < 2.5e-9 and (t - 300.05e-9) / 5e-9 < edges else 0.0
+        cal_en = VDD if t < RELEASE or not releases else 0.0
         tap4, tap5 = 0.9, 1.0
-        if abs(t - 30e-9) < 1e-12:
+        if 0 < t < RELEASE:
+            tap4, tap5 = 0.9 - 3e-3, 1.0 + 3e-3
+        if RELEASE <= t < 304e-9:
             tap4, tap5 = 0.9 + first[0], 1.0 + first[1]
-        if t >= 85e-9:
+        if t >= 380e-9:
             tap4, tap5 = 0.9 - tap4_error, 1.0 + tap5_error
-        lines.append(f" {t:.6e} {tap4:.9f} {tap5:.9f} {clock:.3f} {VDD * decisions[0]:.3f} {VDD * decisions[1]:.3f}")
+        lines.append(f" {t:.6e} {tap4:.9f} {tap5:.9f} {clock:.3f} {cal_en:.3f} {VDD * decisions[0]:.3f} {VDD * decisions[1]:.3f}")
     (folder / "kickback.dat").write_text("\n".join(lines) + "\n")
-    (folder / "kickback.par").write_text(TIMES)
+    (folder / "kickback.par").write_text(PLAN)
 
 
 def figures(folder):
@@ -49,12 +45,26 @@ def test_larger_tap_error_is_reported_in_either_order(tmp_path, tap4, tap5):
     assert values["kick_tap5_mv"] == pytest.approx(tap5 * 1e3, abs=1e-6)
 
 
-def test_first_edge_error_is_kept_apart(tmp_path):
+def test_first_edge_after_calibration_is_kept_apart(tmp_path):
     record(tmp_path, 0.1e-3, 0.1e-3, first=(0.0, -2e-3))
     code, values = figures(tmp_path)
     assert code == 0
     assert values["kick_first_mv"] == pytest.approx(2.0, abs=1e-6)
     assert values["kick_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_calibration_kick_is_not_steady_state(tmp_path):
+    record(tmp_path, 0.2e-3, 0.2e-3)
+    code, values = figures(tmp_path)
+    assert code == 0
+    assert values["kick_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_calibration_that_never_finishes_fails(tmp_path):
+    record(tmp_path, 0.1e-3, 0.1e-3, releases=False)
+    code, values = figures(tmp_path)
+    assert code != 0
+    assert "kick_mv" not in values
 
 
 def test_missing_clock_edges_fail(tmp_path):
@@ -64,8 +74,9 @@ def test_missing_clock_edges_fail(tmp_path):
     assert "kick_mv" not in values
 
 
-@pytest.mark.parametrize("text", ["", "rest 9.9e-9\n", "rest x\nfirst 30e-9\n", TIMES.replace("steady 90e-9 95e-9 100e-9\n", "steady\n")])
-def test_garbled_reading_times_fail(tmp_path, text):
+@pytest.mark.parametrize("text", ["", "rest 0\n", "rest x\nsteady_edges 3\nconversion_edges 15\n",
+                                  "rest 0\nsteady_edges 0\nconversion_edges 15\n", "rest 0\nsteady_edges 3\nconversion_edges 4\n"])
+def test_garbled_plan_fails(tmp_path, text):
     record(tmp_path, 0.1e-3, 0.1e-3)
     (tmp_path / "kickback.par").write_text(text)
     code, values = figures(tmp_path)
@@ -73,9 +84,9 @@ def test_garbled_reading_times_fail(tmp_path, text):
     assert "kick_mv" not in values
 
 
-def test_reading_past_the_record_fails(tmp_path):
+def test_rest_past_the_record_fails(tmp_path):
     record(tmp_path, 0.1e-3, 0.1e-3)
-    (tmp_path / "kickback.par").write_text(TIMES.replace("100e-9", "140e-9"))
+    (tmp_path / "kickback.par").write_text(PLAN.replace("rest 0", "rest 500e-9"))
     code, values = figures(tmp_path)
     assert code != 0
     assert "kick_mv" not in values

@@ -28,9 +28,10 @@ def ramp(t, start, low, high, width=100e-12):
     return low + (high - low) * (t - start) / width
 
 
-def record(folder, up_delay=1.0e-9, down_delay=1.5e-9, wrong_down=False):
+def record(folder, up_delay=1.0e-9, down_delay=1.5e-9, wrong_down=False, drawn=False):
     """Clock edges at 2.5 ns + 5 ns k; OUT rises after edge 2 and falls after edge 4."""
-    lines = [" time v(clkc) v(out) v(xs.xcomp.vs) v(xs.xcomp.qp) v(xs.xcomp.qn)"]
+    inner = "xs.xcomp_" if drawn else "xs.xcomp."
+    lines = [f" time v(clkc) v(out) v({inner}vs) v({inner}qp) v({inner}qn)"]
     count = int(25e-9 / STEP)
     for index in range(count + 1):
         t = index * STEP
@@ -70,6 +71,23 @@ def test_vs_figures(tmp_path):
     assert values["vs_pump_mv"] == pytest.approx(-200, abs=0.5)
     # QP resolves at 9.25 ns where VS is -50 mV, QN at 18.25 ns where it is -150 mV
     assert values["vs_release_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_extracted_names(tmp_path):
+    record(tmp_path, 1.2e-9, 0.8e-9, drawn=True)
+    code, values = figures(tmp_path)
+    assert code == 0
+    assert values["tcq_ns"] == pytest.approx(1.2, abs=0.02)
+    assert values["vs_pump_mv"] == pytest.approx(-200, abs=0.5)
+
+
+def test_missing_inner_node_fails(tmp_path):
+    record(tmp_path, drawn=True)
+    path = tmp_path / "slice_delay.dat"
+    path.write_text(path.read_text().replace("v(xs.xcomp_qn)", "v(xs.xcomp_qx)"))
+    code, values = figures(tmp_path)
+    assert code != 0
+    assert "tcq_ns" not in values
 
 
 def test_wrong_decision_leaves_no_figure(tmp_path):

@@ -64,3 +64,14 @@ def test_committed_stimulus_is_current(tmp_path):
     trim_schedule.write(str(fresh))
     with open(trim_schedule.STIMULUS) as committed:
         assert committed.read() == fresh.read_text()
+
+
+@pytest.mark.parametrize("code, sign, expected", [(0, 1, -1.4), (0, 0, 1.4), (3, 1, -9.8), (-3, 0, 9.8), (15, 1, -43.4), (-15, 0, 43.4)])
+def test_offset_before_trim_from_the_code(code, sign, expected):
+    assert post.offset_before_trim_mv(code, sign, 2.8) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("code, sign", [(3, 0), (-3, 1), (16, 1), (0, None)])
+def test_code_that_disagrees_with_its_sign_fails(code, sign):
+    with pytest.raises(wf.MeasureError):
+        post.offset_before_trim_mv(code, sign, 2.8)

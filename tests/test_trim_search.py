@@ -1,0 +1,330 @@
+"""Tests of the trim search and its figures"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import trim
+import wfmeasure as wf
+
+TAP = 0.6
+
+
+def linear(step, offset=0.0, extra=None):
+    """Thresholds from the tap of a trim with a uniform step, plus extra per code."""
+    extra = extra or {}
+    return {code: offset + step * trim.units(code) + extra.get(code, 0.0) for code in trim.CODES}
+
+
+def bisect(threshold, low, high):
+    search = trim.Bisection(low, high)
+    for _ in range(100):
+        if search.done:
+            return search
+        level = search.probe()
+        search.record(level, level > threshold)
+    raise AssertionError("bisection did not finish")
+
+
+# Bisection
+
+def test_bisection_finds_a_known_threshold():
+    search = bisect(0.61234, 0.54, 0.66)
+    assert search.threshold == pytest.approx(0.61234, abs=trim.RESOLUTION)
+    assert search.probes <= 13
+
+
+@pytest.mark.parametrize("threshold", [0.530, 0.671])
+def test_bisection_widens_a_bracket_that_misses(threshold):
+    search = bisect(threshold, 0.54, 0.66)
+    assert search.threshold == pytest.approx(threshold, abs=trim.RESOLUTION)
+
+
+def test_bisection_gives_up_after_its_count():
+    with pytest.raises(wf.MeasureError):
+        bisect(5.0, 0.54, 0.66)
+
+
+def test_bisection_rejects_a_decision_that_is_no_level():
+    search = trim.Bisection(0.5, 0.7)
+    with pytest.raises(wf.MeasureError):
+        search.record(0.6, 1.7)
+
+
+def test_bisection_has_no_threshold_before_it_converges():
+    with pytest.raises(wf.MeasureError):
+        trim.Bisection(0.5, 0.7).threshold
+
+
+def test_first_bracket_is_centred_on_the_tap():
+    low, high = trim.bracket((1, 0), {}, TAP)
+    assert (low + high) / 2 == pytest.approx(TAP)
+
+
+def test_bracket_follows_the_measured_slope():
+    found = {code: TAP + value for code, value in linear(2.5e-3).items() if code in trim.CODES[:10]}
+    low, high = trim.bracket((1, 7), found, TAP)
+    assert low < TAP + 2.5e-3 * 7.5 < high
+    assert high - low < 15e-3
+
+
+# Figures
+
+def test_uniform_trim_gives_its_step_and_ranges():
+    figures = trim.slice_figures(linear(2.5e-3, offset=1e-3))
+    assert figures["step"] == pytest.approx(2.5)
+    assert figures["range_up"] == pytest.approx(2.5 * 15.5)
+    assert figures["range_down"] == pytest.approx(2.5 * 15.5)
+    assert figures["threshold"] == pytest.approx(1.0)
+    assert figures["reversed"] == 0
+
+
+@pytest.mark.parametrize("code, pair", [((1, 8), "carry up"), ((0, 8), "carry down")])
+def test_largest_step_is_found_at_a_carry_on_either_side(code, pair):
+    # Move code 8 out by 1.5 mV, so the 7 to 8 step is 4 mV
+    shift = 1.5e-3 * (1 if code[0] else -1)
+    figures = trim.slice_figures(linear(2.5e-3, extra={code: shift}))
+    assert figures["step"] == pytest.approx(4.0), pair
+
+
+def test_step_between_distant_codes_is_not_a_step():
+    # A uniform 2.5 mV trim spans 15 mV from 8 to 14, which must not count
+    assert trim.slice_figures(linear(2.5e-3))["step"] < 3.0
+
+
+def test_sign_step_at_code_zero_counts():
+    figures = trim.slice_figures(linear(2.5e-3, extra={(1, 0): 1e-3, (0, 0): -1e-3}))
+    assert figures["step"] == pytest.approx(4.5)
+
+
+def test_reversed_trim_gives_negative_ranges():
+    thresholds = {code: -value for code, value in linear(2.5e-3).items()}
+    figures = trim.slice_figures(thresholds)
+    assert figures["range_up"] < 0 and figures["range_down"] < 0
+    assert figures["reversed"] == 1 + 2 * len(trim.ADJACENT)
+
+
+def test_ranges_each_way_are_kept_apart():
+    figures = trim.slice_figures(linear(2.5e-3, extra={(0, 15): 5e-3}))
+    assert figures["range_up"] == pytest.approx(38.75)
+    assert figures["range_down"] == pytest.approx(33.75)
+
+
+@pytest.mark.parametrize("order", [(1, 7), (7, 1)])
+def test_worst_takes_the_largest_step_and_smallest_range_in_either_order(order):
+    coarse = {"step": 3.4, "range_up": 52.0, "range_down": 50.0}
+    short = {"step": 2.1, "range_up": 35.0, "range_down": 41.0}
+    figures = dict(zip(order, (coarse, short)))
+    assert trim.worst(figures) == (3.4, 35.0)
+
+
+def test_missing_code_fails():
+    thresholds = linear(2.5e-3)
+    del thresholds[(0, 14)]
+    with pytest.raises(wf.MeasureError):
+        trim.slice_figures(thresholds)
+
+
+def test_non_finite_threshold_fails():
+    thresholds = linear(2.5e-3)
+    thresholds[(1, 3)] = math.nan
+    with pytest.raises(wf.MeasureError):
+        trim.slice_figures(thresholds)
+
+
+def test_no_slice_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.worst({})
+
+
+# Search through a stand-in simulator
+
+class FakeSpice:
+    """Decides like a comparator whose threshold moves 2.5 mV a unit, sign bit first."""
+
+    def __init__(self, taps, step=2.5e-3, lead=0.0, kick=0.0):
+        self.taps, self.step, self.lead, self.kick = taps, step, lead, kick
+        self.sources = {}
+
+    def values(self, commands, names):
+        result = {}
+        for command in commands:
+            match = re.match(r"alter (\w+) dc = (\S+)", command)
+            if match:
+                self.sources[match.group(1)] = float(match.group(2))
+        for name in names:
+            if name.startswith("v(tap"):
+                result[name] = self.taps[int(name[5])]
+            elif name.startswith("lead"):
+                result[name] = self.lead
+            elif name.startswith("tap"):
+                result[name] = self.taps[int(name[3:])] + self.kick
+            else:
+                n = int(name[len("decision"):])
+                sign = self.sources.get(f"vsign{n}", 0) > 0.9
+                magnitude = sum(1 << bit for bit in range(4) if self.sources.get(f"vmag{n}_{bit}", 0) > 0.9)
+                threshold = self.taps[n] + self.kick + 0.7e-3 * n + self.step * trim.units((int(sign), magnitude))
+                result[name] = 1.8 if self.sources[f"vbase{n}"] > threshold else 0.0
+        return result
+
+
+@pytest.mark.parametrize("kick", [0.0, 0.8e-3])
+def test_search_recovers_each_slice_threshold_from_its_tap(kick):
+    # The tap at the decision sits kick above its operating point
+    taps = {1: 0.6012, 7: 1.1987}
+    thresholds = trim.search(FakeSpice(taps, kick=kick), [1, 7], 1.8)
+    for n in (1, 7):
+        figures = trim.slice_figures(thresholds[n])
+        assert figures["threshold"] == pytest.approx(0.7 * n, abs=0.02)
+        assert figures["step"] == pytest.approx(2.5, abs=0.05)
+        assert figures["range_down"] == pytest.approx(38.75, abs=0.05)
+        assert thresholds[n][(1, 8)] - thresholds[n][(1, 7)] == pytest.approx(2.5e-3, abs=5e-5)
+
+
+def test_search_fails_when_the_lead_in_cycle_is_not_low():
+    with pytest.raises(wf.MeasureError):
+        trim.search(FakeSpice({1: 0.6}, lead=1.8), [1], 1.8)
+
+
+def test_search_is_bounded_by_its_count():
+    with pytest.raises(wf.MeasureError):
+        trim.search(FakeSpice({1: 0.6}), [1], 1.8, rounds=20)
+
+
+# Circuit and simulator plumbing
+
+ANALOG_TEXT = """* analog top
+xs1 VDD VSS VIN TAP1 CLKC CAL_EN S1 A B C D OUT1 wf_slice unit=0.6 load=0 reservoir=1.5
+xs2 VDD VSS VIN TAP2 CLKC CAL_EN S2 A B C D OUT2
++ wf_slice unit=0.6 load=0 reservoir=0.9
+"""
+
+
+def test_slice_parameters_are_read_with_continuations(tmp_path):
+    text = ANALOG_TEXT + "".join(
+        f"xs{n} VDD VSS VIN TAP{n} CLKC CAL_EN S A B C D OUT wf_slice unit=0.5 load={n} reservoir=0.3\n"
+        for n in range(3, 8))
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(text)
+    slices = trim.slice_parameters(str(path))
+    assert slices[1] == ("wf_slice", {"unit": "0.6", "load": "0", "reservoir": "1.5"})
+    assert slices[2][1]["reservoir"] == "0.9"
+    assert slices[7][1]["load"] == "7"
+
+
+def test_per_tap_slice_cells_are_taken_without_parameters(tmp_path):
+    text = "".join(f"xs{n} VDD VSS VIN TAP{n} CLKC CAL_EN S A B C D OUT{n} wf_slice{n}\n" for n in range(1, 8))
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(text)
+    assert trim.slice_parameters(str(path))[4] == ("wf_slice4", {})
+
+
+def test_slice_parameters_with_a_slice_missing_fail(tmp_path):
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(ANALOG_TEXT)
+    with pytest.raises(wf.MeasureError):
+        trim.slice_parameters(str(path))
+
+
+def test_garbled_slice_parameter_fails(tmp_path):
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(ANALOG_TEXT.replace("load=0 reservoir=1.5", "load 0 reservoir=1.5"))
+    with pytest.raises(wf.MeasureError):
+        trim.slice_parameters(str(path))
+
+
+def test_unknown_slice_port_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt wf_slice VDD VSS VIN TAP CLKC CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 OUT SPARE unit=1\n.ends\n")
+    ports = trim.cell_ports(str(path), "wf_slice")
+    with pytest.raises(wf.MeasureError):
+        trim.slice_lines(1, "wf_slice", {}, ports)
+
+
+def test_netlist_without_the_slice_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt wf_ladder A B\n.ends\n")
+    with pytest.raises(wf.MeasureError):
+        trim.cell_ports(str(path), "wf_slice")
+
+
+FAKE_NGSPICE = """
+import sys
+for line in sys.stdin:
+    line = line.strip()
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("tran"):
+        print("{tran}", flush=True)
+    elif line.startswith("meas"):
+        print(line.split()[2] + " = 1.25e-01", flush=True)
+    elif line == "quit":
+        break
+"""
+
+
+def fake_spice(tmp_path, tran_reply):
+    script = tmp_path / "fake_ngspice.py"
+    script.write_text(FAKE_NGSPICE.replace("{tran}", tran_reply))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    return trim.Ngspice(str(deck), str(tmp_path), str(tmp_path / "log"), program=[sys.executable, str(script)])
+
+
+def test_simulator_values_are_read_back(tmp_path):
+    spice = fake_spice(tmp_path, "No. of Data Rows : 458")
+    try:
+        assert spice.values(["tran 20p 8.5n", "meas tran decision1 find v(out1) at=8.4n"],
+                            ["decision1"]) == {"decision1": 0.125}
+    finally:
+        spice.close()
+
+
+def test_simulator_error_fails(tmp_path):
+    spice = fake_spice(tmp_path, "Error: timestep too small")
+    try:
+        with pytest.raises(wf.MeasureError):
+            spice.values(["tran 20p 8.5n", "meas tran decision1 find v(out1) at=8.4n"], ["decision1"])
+    finally:
+        spice.close()
+
+
+def test_simulator_value_not_printed_fails(tmp_path):
+    spice = fake_spice(tmp_path, "No. of Data Rows : 458")
+    try:
+        with pytest.raises(wf.MeasureError):
+            spice.values(["tran 20p 8.5n"], ["decision1"])
+    finally:
+        spice.close()
+
+
+def test_bench_without_its_netlist_exits_non_zero(tmp_path):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "trim.py")],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "step_mv" not in result.stdout
+
+
+def test_bias_outputs_feed_their_own_slices():
+    lines, feeds = trim.bias_lines(["VDD", "VSS", "TAP1", "TAP7", "VB1", "VB7"])
+    assert lines == ["xbias vdd 0 tap1 tap7 vb1 vb7 wf_bias"]
+    assert feeds[1] == "vb1" and feeds[7] == "vb7"
+
+
+def test_one_bias_level_feeds_every_slice():
+    _, feeds = trim.bias_lines(["VDD", "VSS", "TAP1", "VB"])
+    assert set(feeds.values()) == {"vb"}
+
+
+def test_unknown_bias_port_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.bias_lines(["VDD", "VSS", "IREF"])

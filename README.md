@@ -16,22 +16,44 @@ wispflash is a 3-bit, 200 MS/s flash ADC hard macro on SKY130 for the receive pa
 
 ## Results
 
-All figures below come from one `signoff run signoff/wispflash.toml` of 25 December 2026 on the schematic netlists (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C). Mismatch rows use five fixed seeds at each corner.
+The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Magic DRC, the kit's KLayout deck and netgen LVS. Every converter bench simulates their extraction (capacitance only), so the figures below are from the extracted layout unless a column says schematic. The ladder, the clock buffer and the controller are not drawn and stay schematic in every run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C); mismatch uses five fixed seeds at each corner.
 
-| Row | Limit | Figure | Bench and corners | State |
-|---|---|---|---|---|
-| Wrong codes on a 160-sample ramp, typical | 0 samples | 0 | `ramp`, tt | met |
-| Wrong codes on the same ramp, every corner | 0 samples | 0 at every corner | `ramp`, 4 corners | met |
-| Clock cycles from reset release to done | at most 64 | 58 | `ramp`, 4 corners | met |
-| Wrong decisions at ±4 mV after calibration, mismatch | 0 | 4 to 6 | `trim_mismatch`, 4 corners x 5 seeds | missed, pending |
-| Supply power at 200 MS/s, typical (VDD and both references) | at most 1.2 mW | 0.836 mW | `ramp`, tt | met |
-| Clock-to-output at 5 mV overdrive, from the slice's clock input | at most 2.0 ns | 1.216 ns (ss_cold), 1.147 ns (ss_hot) | `slice_delay`, tap 1 | met on the schematic; the extracted slice is not drawn yet |
-| Kickback left on taps 4 and 5 at the next sampling edge | at most 2.0 mV | 1.199 mV (ss_cold), 1.112 mV (ss_hot) | `kickback` | met on the schematic; the extracted slice is not drawn yet |
-| Unknown controller outputs after reset | 0 | 0 | `ctrl_reset`, Icarus | met |
-| Model against the slice at 5 and 50 mV, SNDR | 15%, 18.5 dB | not measured | model | pending |
-| Controller bench around the model, routed flow, slack | 0, 0, 0 ns | not measured | `ctrl_bench`, `ctrl_flow` | pending |
+Runs named in the table:
 
-The rows not yet met, and every part of the specification not yet built, are listed with their reasons in `signoff/pending`.
+- **CI**: the clean-clone `.ci/run` of CI_DATE (`signoff run` of `signoff/wispflash.toml` and `signoff/wf_slice.toml`), on the committed design.
+- **bench**: `signoff sim signoff/wispflash.toml BENCH` of the same cells before that run, one bench at the corners named.
+- **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
+
+| Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
+|---|---|---|---|---|---|---|---|---|
+| Wrong codes on a 160-sample ramp | 0 | not run | not run | RAMP_TT_CODES | RAMP_WORST_CODES | — | CI, `ramp` | RAMP_STATE |
+| Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | CAL_MISMATCH | CI, `ramp`, `trim_mismatch` | met |
+| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | TM_FIGURE | CI, `trim_mismatch` | missed, pending |
+| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | WFS_TCQ | — | CI, `signoff/wf_slice.toml` | WFS_STATE |
+| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | SCH_TCQ | — | 1.892 ns (ss_cold), 1.797 ns (ss_hot) | — | CI, `slice_delay` | met |
+| Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.231 mV (ss_cold), 0.240 mV (ss_hot) | — | CI, `kickback` | met |
+| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | POWER_TT | — | — | CI, `ramp`, tt | POWER_STATE |
+| Unknown controller outputs after reset | 0 | 0 | — | — | — | — | CI, `ctrl_reset` (Icarus) | met |
+| Largest voltage across any two terminals of a slice device | at most 1.98 V | SCH_STRESS | — | — | 2.271 V (ff_cold) | — | CI, `stress` | missed, pending |
+| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.77 mV | 2.97 mV (ff_cold) | — | CI, `trim` | met |
+| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 16.8 mV | 15.2 mV (ff_cold) | — | CI, `trim` | missed, pending |
+| Model against the slice at 5 mV and 50 mV; SNDR | 15%; 18.5 dB | — | — | — | — | — | not built | pending |
+| Controller bench, routed flow, slack | 0; 0; 0 ns | — | — | — | — | — | not built | pending |
+
+The last two rows of the specification come with the real-number model and the controller's flow, which are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
+
+Other results, each from the run named:
+
+| Figure | Value | Run |
+|---|---|---|
+| Calibration minus conversion threshold, every slice, no mismatch | CALCONV | `make cal_conv`, schematic per-tap netlists without wire loads |
+| Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign |
+| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | CROSSINGS | `make crossings`, extracted |
+| Area of the drawn slice cells | AREA | CI, `signoff/wf_slice.toml` |
+
+![Drawn layout of wf_slice1](doc/wf_slice1_drawn_layout.png)
+
+The picture is the drawn layout of wf_slice1 as `make layout_png` renders it from the GDS that `make layout` writes.
 
 ## Design
 
@@ -39,7 +61,9 @@ The ladder is eight res_high_po segments of 1 kohm (2.85 um wide, so the resisto
 
 Each slice holds a calibration switch, a comparator and its trim array. The comparator's preamplifier is a cascoded nfet_01v8_lvt pair whose common source (VS) is reset to VSS while CLK is low and floats while CLK is high. A MIM capacitor driven from the inverted clock pumps VS about 0.2 V below VSS at the rising edge, so the pair conducts even at the lowest tap. Every charge that the preamplifier outputs (DP and DN) lose during evaluation lands on VS, so the capacitance on VS is a charge budget that sets how far DP and DN fall. A double-tail latch of cross-coupled inverters is released as DP and DN fall, and a set-reset latch holds each decision for a full cycle before a buffer drives the output.
 
-The trim array is a set of switched MOS capacitors on DP and DN, with a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and a small fixed load on DP and DN are set for each tap, because the pair can push about three times as much charge onto VS at the top tap as at the bottom one before it cuts off, and the input-referred trim step follows that charge. A smaller reservoir at the upper taps keeps DP and DN from both emptying onto VS before the latch decides.
+Each input of the pair carries a kick canceller, a copy of the input device with its source and drain on the inverted clock. As the cascodes open at the rising edge, the pair pushes charge out of its gates, and the canceller draws about the same charge back at the same moment. Without it, the seven slices kicking the shared VIN node behind the 50 ohm source moved every threshold in conversion by up to 8.5 mV from where calibration had put it.
+
+The trim array is a set of MOS capacitors on DP and DN, each grounded through a series nfet switch and shorted by a small pfet while it is out, so the control lines drive only gates. It has a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and the kick canceller's width are set for each tap (the table in `cells/wf_slices.py`), because the pair's overdrive, and with it the trim step and the kick, grow with the tap voltage. Each tap's slice is its own drawn cell.
 
 The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every comparator's input to its own tap for four cycles of settling, and then finds the sign and four magnitude bits of all seven codes at once by successive approximation. Each bit is decided by a majority of nine decisions. Trim codes and CAL_EN change on the falling edge, while the slices reset. The calibration registers sit behind a sky130_fd_sc_hd__dlclkp clock gate that closes when calibration is done, and only the THERM register keeps running.
 
@@ -59,28 +83,30 @@ After you release RST_N, the controller ties every comparator's input to its own
 
 ## Building and checking
 
-The project needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The controller's flow and the drawn slice will add Yosys, OpenROAD, Magic, netgen and KLayout. `signoff run` judges the project, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+The project needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog, Yosys, Magic, netgen, Python 3 with pytest and the klayout module, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges the project, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
-Run the typical-corner ramp, which calibrates the converter and prints its codes and figures:
+Draw the slice cells (GDS in `build/layout/`, never committed) and run the typical-corner ramp, which calibrates the converter and prints its codes and figures:
 
 ```
+make layout
 make ramp
 ```
 
-Run the tests of the project's own code (measurement scripts, d_cosim loopback, controller logic):
+Run the tests of the project's own code (measurement scripts, d_cosim loopback, controller logic, the per-tap netlists against their generator):
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` installs what CI needs, builds the cosimulation library, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv` and `crossings` (the last three on `benches/studies.toml`).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a file, hand-written |
+| `cells/` | One SPICE subcircuit a file, hand-written, and the generator of the per-tap slice netlists |
+| `layout/` | The klayout.db script of the slice cells and its picture |
 | `rtl/` | The controller and its d_cosim shell |
-| `benches/` | ngspice decks and their measurement scripts |
+| `benches/` | ngspice decks, command benches and their measurement scripts |
 | `tb/` | SystemVerilog bench of the controller |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the project's own code, with `cases/` and `fixtures/` |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `tests/` | Tests of the project's own code, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | Design review table, design notes and the layout picture |

@@ -34,6 +34,67 @@ Each entry records a design failure met while building the macro: what failed, i
 
 **Widths of 5 um to 7 um in the trim array abort ngspice at ff_cold.** A load of 5 (5.42 um) and a unit of 0.4 (a 5.86 um trim device) fell into the kit's bad nfet bin. The chosen values avoid it, and `wf_trim` says so.
 
+**The switched trim left the channel side of each capacitor floating.** In the first cut of the switched trim, each capacitor (gate on DP or DN) had its channel side grounded through an nfet switch and left floating while it was out. A switch that opens while DP already sits at VDD leaves its channel charge behind, which takes the channel side below VSS, and the capacitor then holds more than 1.98 V (2.09 V from DN to the channel side of a weight-1 capacitor, scratch stress run at ff_cold). A minimum pfet now shorts each capacitor to DP or DN while it is out, so no trim node floats. Its well sits on DP or DN. A switch that opens while DP is still low can take the channel side a little below VSS, and with the well on VDD the pfet's drain junction then saw 2.15 V (scratch run).
+
+**The shorted trim loaded DP with its junctions.** A capacitor that is out hangs its channel-side junctions on DP. With 0.15 um gates the trim switched only 40% of the old trim's charge for the same unit (scratch charge study at tt). With 0.5 um gates and a base capacitor on every weight it switched as much, but put 60% more charge on DP and DN, and tap 7's latch then resolved too slowly at tt for its thresholds to be monotonic. Dropping the base on the weights of 4 and 8 gives 2.3 mV to 3.1 mV at tap 1, tt, with a unit of 1.0, and a clock-to-output of 1.29 ns at ss_cold (scratch, where a unit of 1.75 gave 2.74 ns; `slice_delay` gives 1.342 ns on the final cells). The step at tap 1 stays below 2.8 mV, because a unit of 1.25 gave only 2.5 mV for 1.53 ns.
+
+**Tap 7 stopped deciding at ff_cold with a DP/DN load.** With a load of 4, or of 2 once the kick cancellers were in, DP and DN fell only to about 0.9 V at ff_cold, the latch resolved about 2 ns after the edge and the thresholds were not monotonic in the code. Tap 7 has no load now, and its unit is 0.34. In the trim bench its steps are 1.9 mV to 2.9 mV at ff_cold and 2.2 mV to 4.6 mV at tt. At ss_cold they are 6 mV to 8 mV near code 0 and grow to 32 mV on the DP side, where code +15 sits 226 mV above the tap, so the side that the trim loads hardly releases the latch there. The old trim with a load of 7 gave 4.5 mV to 8.4 mV near code 0 at ss_cold, and its code +15 also lay beyond 80 mV (scratch search).
+
+**The weight of 4 came out light without a base.** Without a base the switch and short junctions of the weights of 4 and 8 no longer cancel. In the trim search at tt the weight of 4 was 0.3 of a step light at tap 1 and 0.8 at tap 7, so the step from code 3 to 4 was 1.7 mV at tap 1 and 0.8 mV at tap 7. Both capacitors of those weights are now 0.16 um wider, which gives 2.4 mV and 3.3 mV. With the final units the trim bench at tt gives steps of 2.1 mV to 2.7 mV at slice 1 (range +38.8 mV and -34.6 mV) and 2.2 mV to 4.6 mV at slice 7, whose largest step is from code 14 to 15 (range +56.4 mV and -44.3 mV).
+
+**LT was kicked above VDD when CLKB rose.** The tail pfet's overlap and channel charge pushed the floating LT to 2.04 V as it opened at the start of reset, and QN followed it to 2.05 V (scratch stress run). An nfet on CLKB now holds LT at VSS in reset, which leaves the clock-to-output at ss_cold unchanged (1.316 ns against 1.315 ns, scratch). QN now falls faster at the start of reset and pulls QP to -0.05 V through the latch pfet's gate, which puts 2.03 V from QP to its well. Weaker pull-downs (0.5 um and 1 um long) let the falling CLKB take LT to -0.06 V and -0.17 V instead, so the minimum device stays.
+
+**The slice misses the 1.98 V rule at ff_cold (row stress).** The `stress` bench runs slice 1 at ff_cold through trim codes 0, +15, -15, +15, -15, +15 in calibration and 10 conversion cycles with full-scale input steps, and takes every device and terminal of the slice from the simulated netlist.
+
+| Run | Largest voltage | Held for 100 ps | Where |
+|---|---|---|---|
+| Scratch, cells before the switched trim | 2.361 V | 2.314 V | DP against VSS as the code changes from +15 to -15 |
+| `stress`, ff_cold, schematic, switched trim and LT hold | 2.317 V | 2.166 V | CAL_EN against VDD as VIN falls by 0.8 V in conversion |
+| The same run, calibration only | 2.138 V | | the half-unit decode node PP in the trim as TRIM_S rises |
+| The same run, without the calibration switch and CAL_EN | 2.138 V | 2.035 V | held: the channel side of the weight-8 capacitor under its switch |
+
+What remains comes from edges, not from floating nodes. A full-scale VIN step couples through the calibration switch's gate capacitance and takes CAL_EN to -0.34 V and CALB to 2.18 V. In the trim, the sign mux node PP or PN is briefly undriven while TRIM_S changes (2.14 V), and the channel side of a capacitor that is in dips below VSS while DP falls, under a switch gate held at VDD (2.05 V). Inverter outputs with light loads overshoot by 20 mV to 70 mV on their input edges (CLKP, OUT, the dummy output QD, CLKB), as does CLKC from the clock buffer (2.015 V). A plain chain of kit inverters at ff_cold overshoots to 2.04 V to 2.08 V and undershoots to -0.04 V (scratch run), so no switching node can meet the rule as an instantaneous limit at a 1.98 V supply.
+
+**The trim misses its step and range rows (trim_step, trim_range).** The `trim` bench puts each chosen slice on the ladder at its own tap, with VIN through 50 ohm, and finds its threshold by bisection to 0.02 mV at codes ±0, ±1, ±2, ±3, ±4, ±7, ±8, ±14 and ±15. After calibration the half unit follows TRIM_S, so +0 and -0 sit one step apart, and the threshold at code 0 is their mean. The step is the largest difference between adjacent codes, and the range each way runs from code 0 to ±15. Each decision is a transient of its own, with a lead-in cycle far below the tap, and the threshold is read against the tap's level at the deciding edge. With the switched trim (units 1.0 at tap 1 to 0.42 at tap 7, reservoir 1.5 at tap 1, no DP/DN load) the schematic gives:
+
+| Corner | Slice 1 step | Slice 1 range, up and down | Slice 7 step | Slice 7 range, up and down | `step_mv` | `range_mv` | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 3.11 mV | 38.8 mV, 34.6 mV | 4.83 mV | 60.3 mV, 48.2 mV | 4.83 mV | 34.6 mV | 170 s |
+| ss_cold | 2.67 mV | 32.2 mV, 28.5 mV | 32.5 mV | 225.8 mV, 69.9 mV | 32.5 mV | 28.5 mV | 227 s |
+| ss_hot | 3.19 mV | 37.0 mV, 33.3 mV | 36.6 mV | 268.5 mV, 83.0 mV | 36.6 mV | 33.3 mV | 252 s |
+| ff_cold | 2.95 mV | 39.4 mV, 34.9 mV | 3.08 mV | 40.1 mV, 34.3 mV | 3.08 mV | 34.3 mV | 142 s |
+
+At ss_hot and ff_cold slice 7 was run again alone with these cells, and the CPU times are those of the runs of both slices.
+
+At tap 1 every step lies between 1.8 mV and 3.2 mV, and the largest is always the carry from 7 to 8 (3.11 mV at tt against 2.1 mV to 2.7 mV for the others), so the weight of 8 is heavy against the smaller ones. Tap 1 is short of range at every corner, most of all downwards. At tap 7 the upward steps grow with the code at the slow corners (7 mV or more near code 0, and 32 mV to 37 mV from 14 to 15, at ss), so its threshold runs away once DP carries most of the trim.
+
+**The first trim search read the tap wrong by up to 0.22 mV at 85 C.** The tap was taken from the operating point, where the lead-in held VIN 0.2 V below the tap, and the off calibration switch leaked onto the tap. The lead-in now starts after the operating point, and every threshold is taken against the tap at its deciding edge.
+
+**Sensitivity of the trim step.** Each factor was moved alone from tt, 1.8 V, 27 C, with the same cells (schematic, `trim` with slices 1, 4 and 7 in a scratch configuration that adds the corners). The table gives the largest step and the range up and down, in mV.
+
+| Factor | Setting | Tap 1 | Tap 4 | Tap 7 |
+|---|---|---|---|---|
+| Process, 1.8 V, 27 C | ss | 2.60; 33.0, 29.5 | 2.50; 33.8, 30.0 | 4.08; 51.4, 42.8 |
+| | tt | 3.11; 38.8, 34.5 | 3.21; 39.5, 35.1 | 6.85; 60.3, 48.3 |
+| | ff | 3.62; 45.2, 40.2 | 3.18; 45.7, 41.0 | 6.06; 71.9, 54.2 |
+| Supply, tt, 27 C | 1.62 V | 3.00; 36.4, 32.6 | 2.95; 41.7, 37.1 | 25.8; 197.5, 68.4 |
+| | 1.98 V | 3.11; 40.2, 35.5 | 2.58; 35.4, 31.6 | 3.43; 45.8, 39.0 |
+| Temperature, tt, 1.8 V | 0 C | 2.90; 36.6, 32.5 | 2.65; 37.2, 32.9 | 5.66; 58.0, 46.0 |
+| | 85 C | 3.51; 43.1, 38.7 | 3.14; 44.3, 39.6 | 6.89; 74.5, 53.9 |
+
+Process is the largest term at taps 1 and 4: from ss to ff at 1.8 V the range at ±15 grows by 37% at tap 1 and 35% at tap 4. Temperature comes next, with 18% to 20% from 0 C to 85 C against the 5% that the design target allows, and supply moves taps 1 and 4 by 4% to 10%, in opposite directions. Both large terms move the input pair's threshold, so a level that follows an lvt threshold can act on both. At tap 7 supply dominates: at 1.62 V the upward trim runs away (197.5 mV at +15, a 25.8 mV step), as it does at ss_cold and ss_hot, while at 1.98 V it is 45.8 mV. Process then gives 40% and temperature 28% upwards. The threshold at tap 7 near +14 is not monotonic in VIN at tt, so two searches with the same cells took different paths and gave 52.5 mV and 54.5 mV there, and the largest step as 6.85 mV and 4.83 mV.
+
+**Attempts at the step window with `wf_bias` (trim_step, trim_range).** The lever was chosen from a scratch sweep of ideal levels at tt on slices 1 and 7, with the trim before the series switches. Raising the VS reset level by 50 mV cut the range by 13% at tap 1 and 21% at tap 7, lowering the pump's drive level from 1.8 V to 1.4 V cut it by 15% and 18%, and a cascode gate level of 1.4 V in evaluation stopped tap 7 deciding. At 85 C a reset level of 60 mV brought both taps back within 1.4% (tap 1) and 4% (tap 7) of their range at 0 C, so the temperature term can be held by a level that rises by about 0.7 mV/K. A reset level must take the charge that the pair dumps on VS every cycle (about 8 uA a slice at tap 1), which no follower within the 30 uA budget can sink, so each attempt moved VS with a level that is only ever sourced, or only drives gates. All three are scratch runs at tt, 0 C and 85 C, with the range up and down in mV.
+
+| Attempt | Circuit | Tap 1, 0 C | Tap 1, 85 C | Tap 7, 0 C | Tap 7, 85 C |
+|---|---|---|---|---|---|
+| None | trim before the series switches, with kick cancellers | 32.9, 30.8 | 37.0, 34.8 (+12%, +13%) | 45.1, 38.5 | 59.9, 48.0 (+33%, +24%) |
+| 1 | One lvt follower (40 um by 0.5 um) from TAP1 with a 21 kohm sink and 3.6 pF, driving the bottom plate of every slice's ballast in evaluation | 32.5, 30.0 | 36.9, 35.3 (+14%, +17%) | 35.8, 31.5 | 44.2, 37.8 (+23%, +20%) |
+| 2 | An lvt clamp (20 um by 0.3 um) from VSS to VS, its gate at an ideal 0.35 V, so the pump cannot take VS more than a threshold below the gate | 31.2, 29.1 | 35.0, 32.9 (+12%, +13%) | 51.1, 42.8 | 74.1, 53.1 (+45%, +24%) |
+| 3 | One lvt follower (200 um by 0.5 um) from VREFN for each slice, driving its own ballast plate, units 1.3 times larger | 27.2, 25.2 | 31.1, 28.7 (+14%, +14%) | 31.4, 30.9 | 36.8, 35.8 (+17%, +16%) |
+
+Attempt 1 shared one level among the slices in the bench, and each decision started from the operating point, so the level held its unclocked value. At ss_hot it left tap 7 with a 9.3 mV step, and at ff_cold tap 1 with 25.0 mV of range. Attempt 2 checked the clamp with an ideal level before a divider was built, and the clamp changed little, because the pair's current, not the pump's depth, sets how far VS has risen when the latch releases. In attempt 3 each level was settled in a 300 ns clocked run and then set as the initial condition of every decision. VB1 rose from 97 mV to 153 mV and VB7 from 128 mV to 202 mV between 0 C and 85 C, but only 0.85 of that reaches VS, and the plate is driven through a switch while the pair is already discharging. Tap 7's drift fell by half, tap 1's did not move, both ranges fell below 32 mV, and slice 7 took a 17 mV offset at code 0 because its kick canceller was sized for the unshifted VS. No attempt holds the drift at code ±15 within 5% at both taps or narrows the spread over the corners, so `wf_bias` stays out of the product and the rows stay open with the figures of the first table.
+
 ## Ladder and clock buffer
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
@@ -57,3 +118,89 @@ Each entry records a design failure met while building the macro: what failed, i
 **Kickback on VIN moves every threshold after calibration (trim_mismatch, every corner).** With the fourth slice cut the trim codes are small and the ramp has no wrong code at any corner, but trim_mismatch reads OUT high at all four negative offsets for most slices, in every sample. The threshold in conversion sits more than 4 mV below the tap, while calibration found it within half a step. During evaluation VS rises, and the input pair's gate-source capacitance couples that onto both inputs. In calibration both inputs hang on the slice's own tap (3.2 pF), so the kick is common to both. In conversion the VIN-side input hangs on the shared VIN node behind the 50 ohm source, which all seven slices kick in phase, so it rises by a few mV more than the tap side at the moment of decision. The larger input pair (8 um by 0.3 um), which cut the offset, also raised this kick. The same mismatch sample at tt with the 50 ohm input resistor set to 1 mohm (a scratch copy of the run) gave no wrong decision at 2, 3 or 4 mV, with the same trim codes, which confirms the cause. The fix has to make calibration see the same kick as conversion (matching impedance in the calibration path) or cut the kick at its source.
 
 **Attempt 2 at decisions_after_trim (scratch, not in the committed design).** A 350 ohm series resistance was put between TAP and the calibration side of the switch, which is the 50 ohm source shared by seven slices kicking in phase, so that calibration sees about the kick that conversion sees. On the same tt sample 1 (a scratch copy of the run with the committed cells otherwise unchanged) the wrong decisions at 4 mV fell from 6 to 1, and at 3 mV from 6 to 1. The one left is slice 7 at +4 mV, which is now corrected too far: its trim code moved from -1 to +2, and its threshold sits above the tap. The kick differs from tap to tap (the upper taps have a smaller VS reservoir, so VS swings further), so the matching resistance needs choosing per tap, or the kick needs cutting at its source, before this goes into the slice and is run over every corner and seed.
+
+**The kick charge, measured before attempt 3.** The `kick_charge` study (`make kick_charge`, one slice alone on its own ladder at taps 1, 4 and 7, VIN 5 mV above the tap behind 50 ohm, schematic) gave, before the fix, 1.43 fC, 6.11 fC and 11.5 fC pushed into VIN between the rising edge and latch release at tt (1.89 fC, 6.87 fC and no release for slice 7 at ff_cold), and about the same into each tap. Nearly all of it arrives before release. At the upper taps most of it comes in the first 100 ps: as the cascodes open, the pair empties XP, XN and DP into VS, which rises by 0.43 V at tap 7 before the pump fires. The `cal_conv` study (each slice's threshold by bisection in calibration, with the tap side of its switch offset, and in conversion, with all seven slices on the shared VIN node, no mismatch, trim held at code 0 without the half unit) measured conversion minus calibration of -1.9 mV, -8.1 mV and -8.5 mV at taps 1, 4 and 7 at tt (scratch runs of the same bisection).
+
+**Attempt 3 at decisions_after_trim: kick cancellers at the source (in the design).** Each input carries a copy of the input device (nfet_01v8_lvt, L = 0.3 um) with its source and drain on CLKB. CLKB falls as the cascodes open, so the copy gains inversion charge at the moment the pair pushes its charge out, and draws about the same charge back from the input. Both charges follow the gate's overdrive over the same threshold. A canceller on CLKP, which falls about 100 ps later, left half of the shift, because the pair's rush comes first and counts for more in the decision. On CLKB the width per tap was trimmed on the `cal_conv` difference at tt and ss_hot (0.8 um at tap 1 to 4.2 um at tap 6, `kick` in the tap table), and the CLKB pull-down was doubled to keep its edge. With the trim of that time, the largest difference over the seven taps was 0.50 mV at tt, 0.40 mV at ss_cold, 0.52 mV at ss_hot and 1.34 mV at ff_cold (tap 4), against -8.5 mV before. The plan's share for this term is 0.3 mV, so it is not met at any corner. The difference has no fixed sign from corner to corner, so a different width does not remove it: the cancellers' charge arrives as a step while the pair's spreads over the evaluation, and their balance moves with the corner. Clock-to-output at tap 1 at ss_cold stayed at 1.21 ns (schematic `slice_delay`). `trim_mismatch` at tt, two samples, with the first widths, gave 1 and 0 wrong decisions at 4 mV, against 6 and 5 before.
+
+**Trim codes carried across temperature (cross_temperature, tt, schematic).** `make cross_temperature` writes the header that signoff writes for a mismatch sample (the corner's model files with `MC_MM_SWITCH=1` and `.option seed=N`) with the five seeds in `tests/cases`, and puts all seven slices on the ladder. For each seed it finds the codes as the controller does, sign first and then the four magnitude bits, with every comparator's input on its own tap, once at 0 C and once at 85 C. It then finds each slice's threshold in conversion with its own codes and with the codes of the other temperature. Every run of a seed parses the same netlist, so the mismatch draw is the same at both temperatures. With the cells of the trim table above, the worst threshold error with carried codes is 4.07 mV (seed 3, slice 2, code +6 found at 0 C where 85 C needs +4), against at most 1.50 mV with each temperature's own codes. Taking the error as linear in temperature, it reaches 4 mV after a change of 83 C, so RST_N must be pulsed to recalibrate once the die has warmed or cooled by 83 C since the last calibration. Seeds 1 and 2 ran while the units of taps 6 and 7 were changed to 0.42 and 0.34, and their worst error was 3.30 mV. The five seeds gave codes of at most 6, so an offset that needs a code near 15 would drift by two and a half times as much. The run at ss_cold, the second corner of the make target, was not made. One seed takes about 7 CPU minutes at tt.
+
+## Layout
+
+The seven slice cells are drawn by `layout/wf_slice.py` from one routine that takes each tap's values. Nfets sit in a lower row and pfets in an upper row, both facing a channel of met2 tracks, and every device pin is brought to its net's track on met1. The trim and the core have channels of their own, joined at their common edge. The DP trim array sits in the lower row and the DN array over it in the upper row, both ending at the core. The figures below come from scratch runs of the slice-alone bench (`benches/slice_alone.sp`, wf_slice1 on a 2 kohm tap) on Magic's extraction, unless another run is named.
+
+**Contacts came out 0.165 um wide or 0.165 um apart.** Each contact centre of an array was snapped to the 5 nm grid on its own, so neighbours drifted by one step. The first centre of an array is now snapped and the rest follow at whole-grid pitches.
+
+**Tap contacts had no li over them (ct.4).** The li strip of a tap followed the licons, not the mcons. The strip now runs the whole tap.
+
+**A single row of devices put about 50 fF of wiring on DP, DN, QP and QN.** The first cut placed nfets and pfets side by side under one channel, so the latch, the precharge and the output stage sat 30 um to 70 um apart. The slice decided wrongly at code 0, 5 mV below the tap, at ss_cold. The pfets now form an upper row with the latch pfets over the latch nfets and the precharge pfets over the release devices.
+
+**Wiring imbalance moved the threshold by several mV.** One trim LSB of the first trim was about 1.3 fF of gate on DP or DN for about 2.8 mV, so 2.5 fF more on DN than on DP flipped the decision at 5 mV. An ABBA input pair also gave XP two outer drain columns against one for XN, and the cascode islands put clock exits beside the DN columns only. DP and DN, QP and QN, XP and XN, and INP and TAP now take adjacent tracks of equal length between VSS shields, and the first net's stubs rise to the second's track. The pair is drawn AABBBBAA in 2 um fingers, so each side has two inner drain columns, and the cascodes are drawn so that each DP and DN column faces the other net. The extracted differences are below 0.5 fF. With the first balanced tracks the slice took 2.65 ns at code 0 below the tap and 1.98 ns above it at ss_cold, and with the cascode columns balanced as well 1.94 ns and 1.97 ns.
+
+**The pump fired 0.6 ns to 0.8 ns after the clock edge.** The clock inverters were split between the two ends of the core, so CLKB, CLKD and CLKP each ran about 30 um. The nfets and pfets of the chain now sit together beside the output stage.
+
+**A met1 connector between the bands shorted INP to a VSS shield.** The connector ran from a lower pin to an upper track and crossed a shield tie, and another landed 0.03 um from a pin of its own net with a half-overlapping via. Each net of both rows is now joined by a met2 jog in a band of its own between the two bands of tracks, whose stubs are that net's own pins, and vias of one net that nearly line up share one pad.
+
+**Via pads 0.025 um apart left met2 slots.** With 0.2 um tracks and their own via pads, two pads of VSS on one track left a slot that failed the met2 spacing rule. Met2 is closed by 0.06 um on each side after routing, which fills such slots and leaves 0.14 um gaps open.
+
+**Clock-to-output on the extraction with the first trim: 1.97 ns at ss_cold and 1.85 ns at ss_hot.** That run had the trim of MOS capacitors driven from their control lines, with DP and DN at 25 fF of wiring, QP and QN at 10 fF and Q and QB at 8.5 fF. A run of the slice configuration on that layout passed (drc, lvs, pex, clock_to_output and the layout fault).
+
+**The switched trim's nodes put 9 fF to 15 fF each on DP and DN.** With each capacitor, its switch and its shorting pfet drawn as separate groups, every node between a capacitor and its switch ran through the channel, and a node loads DP or DN whenever its capacitor is out. The slice no longer decided at ss_cold. Each capacitor now sits in a tile with its switch beside it and its pfet under the switch on the same poly, in a well of its own on DP or DN, and the node stays on a met1 strap inside the tile (1.5 fF to 1.8 fF).
+
+**Magic's latch-up rule did not count a tap beyond the wells (LU.2).** With one substrate tap under a well strip, capacitors more than 15 um from the tap's open end failed. Each tile taps the substrate between its switch and the next tile.
+
+**The DP and DN tracks crossed the DN array.** With both trim arrays side by side in the lower row, the gate bar of the DP array left at the array's right end, so the DP track crossed the whole DN array (43 um) before it reached the core, and the DN track was drawn to the same length. DP and DN carried 45.6 fF and 45.3 fF, of which 8.0 fF lay between them. The DN array is now drawn in the upper row over the DP array, and both leave right at the core. DN joins its lower track through a jog at the trim's edge. This gave 37.4 fF and 38.2 fF.
+
+**A poly bar along each array cost DP and DN about 4 fF.** The capacitor gates of an array were joined by a poly bar under the li strap, and the bar's fringe to the substrate ran the whole 36 um. Each finger now ends in its own contact on the li strap (33.1 fF and 34.0 fF).
+
+**DN's climb from the upper row left it 0.9 fF above DP.** A 9 um met1 stub on DP's exit, beside DN's climb, balances the two. DP and DN now differ by 0.03 fF or less at every tap.
+
+**The extracted slice did not decide with the switched trim.** DP and DN carried 45 fF of wiring each, against 25 fF in the layout of the first trim, which had no wells or rails on DP and DN and arrays half as long. At ss_cold and tt the latch never released within the half period at 5 mV, while the schematic takes 1.29 ns at ss_cold. In the schematic, 20 fF more on each of DP and DN gave 2.37 ns and 45 fF gave no decision (scratch runs), and a larger VS reservoir does not help, because the limit is how fast DP and DN discharge. With the stacked trim, a sign-off run of the slice configuration passed drc and lvs on all seven cells, pex and the layout fault, and clock_to_output still had no value at ss_cold or ss_hot because the latch never released. In the converter configuration on the extracted slices, slice_delay gave no value either, and kickback gave 0.27 mV at ss_cold and 0.14 mV at ss_hot. Before the stacked trim, slices 4 and 5 did not decide in that bench and kickback gave no value. Magic's extraction of wf_slice1 now gives:
+
+| Net | Wiring | Largest parts |
+|---|---|---|
+| DP, DN | 34.3 fF, 34.3 fF (33.1 fF at tap 7) | 19.6 fF to VSS, 4.7 fF between DP and DN |
+| QP, QN | 10.6 fF, 10.8 fF | 4.3 fF to VSS, 3.1 fF between QP and QN |
+| XP, XN | 11.9 fF, 11.8 fF | 5.1 fF to VSS, 1.8 fF to VS |
+| VS | 29.2 fF | 20.7 fF to VSS, 3.2 fF to CLKP |
+| CLKB | 29.7 fF | 8.7 fF to VSS, 6.2 fF to CLKC, 4.5 fF to CAL_EN |
+| CLKP | 15.5 fF | 6.2 fF to VSS, 3.2 fF to VS |
+
+By Magic's area and fringe coefficients, about half of what is left on DP and DN lies in each trim array (the li strap, 13 wells and the well rail along 36 um) and the rest in the core's channel, where the tracks run 29 um from the cascodes to the release devices and precharge pfets. The pump also lags on the extraction: at ss_cold VS falls below -50 mV 350 ps after the clock edge and reaches its lowest 500 ps after it, against 180 ps and 290 ps on the schematic. CLKB carries the clock exits of the whole core, and the CLKP track runs 27 um from the clock chain to the pump capacitor.
+
+**Layout alone cannot reach the clock-to-output limit with the present circuit.** The slice-alone bench was run on the schematic with the extracted wiring of every net other than DP and DN added as loads, and with a swept load on DP and DN (scratch runs with the present cells, slice 1, the worst of the six cases):
+
+| DP and DN load | Other change | ss_cold |
+|---|---|---|
+| 0 fF | none | 1.79 ns |
+| 15 fF | none | 2.18 ns |
+| 15 fF | no clock wiring | 2.05 ns |
+| 15 fF | no QP and QN wiring | 1.97 ns |
+| 34 fF | none | no decision |
+| 15 fF | cascodes 4 um, release devices 2 um | 1.84 ns (1.72 ns at ss_hot) |
+| 25 fF | cascodes 4 um, release devices 2 um | 2.09 ns |
+| 34 fF | cascodes 4 um, release devices 2 um | 2.49 ns (2.09 ns at ss_hot) |
+
+With release devices of 2 um by 0.15 um in place of 2 um by 0.3 um, the 34 fF case gives 2.39 ns at ss_cold and 2.05 ns at ss_hot. With the cells before the capacitors of weights 4 and 8 were widened, a reservoir of 3.0 and an input pair of 16 um together gave no decision at 44 fF. The limit therefore needs DP and DN at about 15 fF together with wider cascodes and narrower release devices, or DP and DN well below 15 fF with shorter clock and latch wiring. The narrower release devices give back part of the latch matching that set the offset before trim, so that change needs the offset study rerun before it is taken. DP and DN at 15 fF need a trim drawn as a two-dimensional block beside the core, with each side's pfets in one shared well and no rail along the array.
+
+**A faster comparator meets clock-to-output on the extraction but moves slice 4's threshold.** The comparator was resized against the drawn slice and its extraction was simulated in the slice-alone bench and in the converter's `kickback` bench. Two failures came first. With 1 um precharge pfets, DN had recovered only to 1.584 V, 36 mV short of VDD, 2.5 ns after a full swing at ss_cold, and the next decision at 5 mV went the way of the one before. With the reservoir of tap 1 at 1.5, VS returned to 0 V while DP and DN were still at about 0.75 V, which cut the pair off. The best set (cascodes 4 um in 2 um fingers, release devices 2 um by 0.3 um, precharge pfets 2 um, CLKB pull-down 4 um, CLKD inverter 2 um and 1 um, CLKP inverter 3 um and 4 um, VS reset switch 3 um, pump side 4.8 um at reservoir 1 and a reservoir of 2.0 at tap 1) gave the figures in the first row below. Over reservoirs of 1.5, 1.75, 2.0, 2.5 and 3.0 at tap 1 it gave 2.05 ns, 1.88 ns, 1.89 ns, 2.10 ns and 2.32 ns at ss_cold, and 2.0 was kept for its charge margin. A sign-off run of the slice configuration passed with it (drc, lvs, pex, clock_to_output and the layout fault), and the schematic gave 1.22 ns at ss_cold. In `kickback`, slice 4 then read 0 at 5 mV above its tap at ss_cold and ss_hot, so the row had no value, and the cells were returned to their previous sizes. The other rows are the variants tried to keep slice 4 right (extracted slice 1, worst of the six cases).
+
+| Variant of the best set | ss_cold | ss_hot | kickback |
+|---|---|---|---|
+| none | 1.891 ns | 1.795 ns | slice 4 wrong at both corners |
+| release devices 4 um | 2.017 ns | 1.883 ns | 0.22 mV at ss_cold, slice 4 wrong at ss_hot |
+| release devices 4 um by 0.15 um | 1.925 ns | 1.820 ns | slice 4 wrong at both corners |
+| release devices 3 um | 1.918 ns | | slice 4 wrong at ss_cold |
+| release devices 4 um, pump side 5.0 um | 1.942 ns | | slice 4 wrong at both corners |
+| release devices 4 um, pump side 5.2 um | 1.967 ns | | slice 4 wrong at ss_cold |
+| reservoir 0.64 at tap 4 and 0.5 at tap 5 | | | slice 4 wrong at ss_cold |
+| release devices 4 um by 0.15 um, reservoir 0.8 at tap 4 and 0.63 at tap 5 | | | slice 4 wrong at ss_cold |
+| cells as now (rerun) | no decision | no decision | 0.27 mV and 0.14 mV |
+
+With the release devices at 4 um, the pump side gave 2.38 ns at 4.5 um, 2.06 ns at 5.4 um and 2.19 ns at 5.6 um, and a reservoir at tap 1 of 1.75 or 2.5 gave 2.27 ns and 2.02 ns (ss_cold). Cascodes of 2 um, 3 um and 6 um changed the delay by less than 20 ps once the clock inverters were enlarged, and the clock inverters as now cost 0.7 ns. In the `kickback` run with 2 um release devices, slice 4's DP and DN stopped at about 0.78 V while VS rose to 0.3 V at ss_cold, and DN ended below DP although INP sat 9 mV above the tap, so slice 4's decision was set by the charge that moves as the cascodes open and not by its input. Equalizing the coupling of DP to QN (1.09 fF) with that of DN to QP (0.52 fF) in the extracted netlist did not change this, nor did reservoirs of 0.96 at tap 4 and 0.76 at tap 5, nor the CLKB pull-down of 2 um (1.96 ns at ss_cold), which keeps the kick cancellers' edge as it was trimmed.
+
+Scaling the wiring in the extracted netlist of the variant with 4 um release devices (ss_cold, 2.017 ns) shows where the rest of the time goes: half the wiring on DP and DN gives 1.84 ns, half on QP and QN 1.87 ns, and no coupling between QP and QN (3.1 fF) 1.91 ns. Half the clock wiring gave no gain in the best set. Set and reset devices of 3 um in the output latch gain only 20 ps. Slice 4's threshold in conversion on the extraction has to be found by bisection with each candidate before the comparator is made faster. Less wiring on DP, DN, QP and QN shortens the delay without a faster comparator and may be the way out. The best set decided at ff_cold (1.11 ns) and tt (1.32 ns), where the cells as now do not decide on the extraction, and its pump took VS to -212 mV at ff_cold. The `stress` bench was not run with it.
+
+**The faster comparator is in the design, and `kickback` now runs after calibration.** Slice 4's wrong reading came from its offset in conversion with every trim code at zero, not from the kick. The specification judges every row after calibration, so the `kickback` bench now calibrates the converter with the controller first and reads the taps over the last three edges of about twenty conversion cycles, with VIN 5 mV above tap 4 as before. With the best set above (run of `kickback` and `slice_delay` on the extraction, `signoff sim` of the converter configuration), clock-to-output is 1.892 ns at ss_cold and 1.797 ns at ss_hot, and kickback 0.231 mV and 0.240 mV. The `stress` bench on the extraction gives 2.271 V at ff_cold, at a pfet gate on CAL_EN against VDD, once the extraction's coupling capacitors are left out of the devices it judges (with them it read 2.286 V across a wiring capacitor). The offset study for the 2 um release devices was not rerun.
+
+**The kick cancellers lost their balance with the enlarged comparator.** The `cal_conv` study on the final cells (per-tap netlists without wire loads, `make cal_conv`) gives a largest calibration-to-conversion difference of 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against 0.50 mV, 0.40 mV, 0.52 mV and 1.34 mV with the comparator that the widths were trimmed on. The wider cascodes and the stronger clock inverters change the rush of charge at the rising edge that the cancellers are sized against, so the widths need trimming again on the drawn slice before `trim_mismatch` can be judged on it.
