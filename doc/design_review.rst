@@ -181,4 +181,6 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - Start-up clocks the slices only over its last 200 ns, faults aim at short benches,
        ``trim_mismatch`` is shortened first, and 60 minutes is the hard limit.
      - a timed CI run on a clean clone
-     - CI_STATE
+     - open. A clean-clone CI run took 62.5 minutes, over the 60-minute limit, once the
+       converter benches simulated the drawn slices: ``ramp`` took 29 minutes a corner and
+       ``trim_mismatch`` 17.5 minutes a sample under full load

@@ -20,21 +20,21 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of CI_DATE (`signoff run` of `signoff/wispflash.toml` and `signoff/wf_slice.toml`), on the committed design.
+- **CI**: the clean-clone `.ci/run` of 25 December 2026 on commit e3f7535 (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 62.5 minutes on 8 cores, over the 60 minutes allowed.
 - **bench**: `signoff sim signoff/wispflash.toml BENCH` of the same cells before that run, one bench at the corners named.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| Wrong codes on a 160-sample ramp | 0 | not run | not run | RAMP_TT_CODES | RAMP_WORST_CODES | — | CI, `ramp` | RAMP_STATE |
-| Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | CAL_MISMATCH | CI, `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | TM_FIGURE | CI, `trim_mismatch` | missed, pending |
-| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | WFS_TCQ | — | CI, `signoff/wf_slice.toml` | WFS_STATE |
-| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | SCH_TCQ | — | 1.892 ns (ss_cold), 1.797 ns (ss_hot) | — | CI, `slice_delay` | met |
+| Wrong codes on a 160-sample ramp | 0 | not run | not run | 0 | 0 at every corner | — | CI, `ramp` | met |
+| Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | 58 in every sample | CI, `ramp`, `trim_mismatch` | met |
+| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 2 to 6 (worst 6 at ff_cold) | CI, `trim_mismatch` | missed, pending |
+| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | 1.891 ns (ss_cold), 1.795 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
+| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.892 ns (ss_cold), 1.797 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run | met |
 | Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.231 mV (ss_cold), 0.240 mV (ss_hot) | — | CI, `kickback` | met |
-| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | POWER_TT | — | — | CI, `ramp`, tt | POWER_STATE |
+| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.708 mW | — | — | CI, `ramp`, tt | missed, pending |
 | Unknown controller outputs after reset | 0 | 0 | — | — | — | — | CI, `ctrl_reset` (Icarus) | met |
-| Largest voltage across any two terminals of a slice device | at most 1.98 V | SCH_STRESS | — | — | 2.271 V (ff_cold) | — | CI, `stress` | missed, pending |
+| Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.271 V (ff_cold) | — | CI, `stress` | missed, pending |
 | Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.77 mV | 2.97 mV (ff_cold) | — | CI, `trim` | met |
 | Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 16.8 mV | 15.2 mV (ff_cold) | — | CI, `trim` | missed, pending |
 | Model against the slice at 5 mV and 50 mV; SNDR | 15%; 18.5 dB | — | — | — | — | — | not built | pending |
@@ -46,10 +46,10 @@ Other results, each from the run named:
 
 | Figure | Value | Run |
 |---|---|---|
-| Calibration minus conversion threshold, every slice, no mismatch | CALCONV | `make cal_conv`, schematic per-tap netlists without wire loads |
+| Calibration minus conversion threshold, every slice, no mismatch | largest 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against a 0.3 mV share | `make cal_conv`, schematic per-tap netlists without wire loads |
 | Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign |
-| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | CROSSINGS | `make crossings`, extracted |
-| Area of the drawn slice cells | AREA | CI, `signoff/wf_slice.toml` |
+| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.331 ns, 2.069 ns and 0.975 ns; stress 1.965 V, 2.097 V and 2.285 V; kickback not measured, because the runs passed their 10-minute limit | `make crossings`, extracted |
+| Area of the drawn slice cells | 5135 um2 (wf_slice7) to 5735 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
 
 ![Drawn layout of wf_slice1](doc/wf_slice1_drawn_layout.png)
 
@@ -80,6 +80,8 @@ The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every 
 | CAL_DONE | out | 1 once calibration has finished and the converter is released |
 
 After you release RST_N, the controller ties every comparator's input to its own tap, finds the seven trim codes in parallel and raises CAL_DONE. Codes on THERM are valid from the first rising edge after CAL_DONE.
+
+Calibration holds for the temperature at which it ran. The trim's value drifts with temperature, and codes found at 0 C and used at 85 C (or the reverse) leave up to 4.07 mV of threshold error at tt (cross-temperature run above), so pulse RST_N again after the die's temperature has changed by about 80 C.
 
 ## Building and checking
 

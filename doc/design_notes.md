@@ -204,3 +204,5 @@ Scaling the wiring in the extracted netlist of the variant with 4 um release dev
 **The faster comparator is in the design, and `kickback` now runs after calibration.** Slice 4's wrong reading came from its offset in conversion with every trim code at zero, not from the kick. The specification judges every row after calibration, so the `kickback` bench now calibrates the converter with the controller first and reads the taps over the last three edges of about twenty conversion cycles, with VIN 5 mV above tap 4 as before. With the best set above (run of `kickback` and `slice_delay` on the extraction, `signoff sim` of the converter configuration), clock-to-output is 1.892 ns at ss_cold and 1.797 ns at ss_hot, and kickback 0.231 mV and 0.240 mV. The `stress` bench on the extraction gives 2.271 V at ff_cold, at a pfet gate on CAL_EN against VDD, once the extraction's coupling capacitors are left out of the devices it judges (with them it read 2.286 V across a wiring capacitor). The offset study for the 2 um release devices was not rerun.
 
 **The kick cancellers lost their balance with the enlarged comparator.** The `cal_conv` study on the final cells (per-tap netlists without wire loads, `make cal_conv`) gives a largest calibration-to-conversion difference of 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against 0.50 mV, 0.40 mV, 0.52 mV and 1.34 mV with the comparator that the widths were trimmed on. The wider cascodes and the stronger clock inverters change the rush of charge at the rising edge that the cancellers are sized against, so the widths need trimming again on the drawn slice before `trim_mismatch` can be judged on it.
+
+**The crossings of the ranges (`make crossings`, drawn slices).** Each block's shortest bench was run once at ff, 1.62 V, 85 C with res and cap low, at ss, 1.62 V, 0 C with res and cap low, and at ff, 1.98 V, 0 C with res and cap high. Clock-to-output of slice 1 gave 1.331 ns, 2.069 ns and 0.975 ns, so the slow corner with low resistor and capacitor values misses the 2.0 ns limit by 69 ps. Its cause was not studied, and the case is listed. The `stress` bench gave 1.965 V, 2.097 V and 2.285 V. The three `kickback` runs, which now calibrate first, passed the 10-minute limit of the study configuration while nine runs shared the machine, and were not measured; the limit of every bench was then raised (30 minutes for `kickback`, 60 for `ramp`), because a calibrated converter on the extraction takes about ten minutes a corner under full load.
