@@ -21,7 +21,6 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 Runs named in the table:
 
 - **CI**: the clean-clone `.ci/run` of 25 December 2026 on commit e3f7535 (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 62.5 minutes on 8 cores, over the 60 minutes allowed.
-- **bench**: `signoff sim signoff/wispflash.toml BENCH` of the same cells before that run, one bench at the corners named.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
