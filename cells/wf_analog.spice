@@ -18,15 +18,9 @@ xladder VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS wf_ladder
 xclk VDD VSS CLK CLKC wf_clkbuf
 
 * Slices
-* Per tap, the unit sets the trim step and the reservoir keeps the charge that VS
-* can take before the pair cuts off about equal at every tap. The unit falls from
-* 1.0 at tap 1 to 0.34 at tap 7, and no tap has a DP/DN load, since a load stops
-* tap 7's latch at ff_cold. Scratch threshold searches at taps 1 and 7 (tt,
-* ss_cold, ff_cold), tap 4 (tt) and taps 5 and 6 (ff_cold) are monotonic in the
-* code, with steps of 1.9 mV to 3.3 mV outside ss_cold.
-* The kick canceller's width follows the charge that each tap's pair pushes
-* onto its inputs (kick_charge study), trimmed on the calibration-to-conversion
-* threshold difference at tt (cal_conv study).
+* Each tap's slice is its own drawn cell, with the unit, reservoir and kick
+* canceller width of that tap. The values and their reasons are in the tap
+* table of wf_slices.py, which writes the cells.
 xs1 VDD VSS VIN TAP1 CLKC CAL_EN TRIM_S1 TRIM_M1_3 TRIM_M1_2 TRIM_M1_1 TRIM_M1_0 OUT1 wf_slice1
 xs2 VDD VSS VIN TAP2 CLKC CAL_EN TRIM_S2 TRIM_M2_3 TRIM_M2_2 TRIM_M2_1 TRIM_M2_0 OUT2 wf_slice2
 xs3 VDD VSS VIN TAP3 CLKC CAL_EN TRIM_S3 TRIM_M3_3 TRIM_M3_2 TRIM_M3_1 TRIM_M3_0 OUT3 wf_slice3

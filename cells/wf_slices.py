@@ -8,6 +8,13 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # Trim unit, DP/DN load, VS reservoir and kick canceller width of each tap
+# The unit sets the trim step, which grows with the pair's overdrive, so it falls
+# from tap 1 to tap 7. No tap has a DP/DN load, because a load stopped tap 7's
+# latch at ff_cold. The reservoir keeps about equal the charge that VS takes
+# before the pair cuts off; tap 1's is 2.0, not 1.5, because at 1.5 the pair cut
+# off with the drawn DP and DN still at 0.75 V (ss_cold). The kick widths were
+# trimmed on the calibration-to-conversion threshold difference at tt and ss_hot
+# with the comparator before it was enlarged for the drawn slice.
 TAPS = {
     1: {"unit": 1.0, "load": 0, "reservoir": 2.0, "kick": 0.8},
     2: {"unit": 0.87, "load": 0, "reservoir": 0.9, "kick": 1.4},
