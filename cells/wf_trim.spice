@@ -74,12 +74,14 @@ xqdn_l GDNL CP DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * The weights of 4 and 8 are wide enough to need no base, so each side has two
 * capacitors, of half the weight and the whole weight. This takes the base and
 * its junctions off DP and DN. Without a base the switch and short junctions no
-* longer cancel, and the weight of 4 came out 0.3 of a step light at tap 1 and
-* 0.8 at tap 7 (trim search, tt), so both capacitors are 0.16 um wider.
+* longer cancel. Going from clear to set trades the whole capacitor against the
+* node of the half one, whose strap and junctions (about 1.5 fF drawn) stay on
+* the other side, so the whole capacitor carries 0.4 um of base. The half one
+* only sets the load while clear, which both sides share, and keeps 0.16 um.
 xdecode VDD VSS B S SB BB CP CN wf_trim_decode
 
 * Load DP
-xdp_h GDPH DP GDPH VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.51*unit*weight)} l=0.5 nf={1+floor((0.16+0.51*unit*weight)/4.5)} ad={(0.16+0.51*unit*weight)*0.29} as={(0.16+0.51*unit*weight)*0.29} pd={2*(0.16+0.51*unit*weight)+0.58} ps={2*(0.16+0.51*unit*weight)+0.58} $ in when set towards DP
+xdp_h GDPH DP GDPH VSS sky130_fd_pr__nfet_01v8 w={(0.4+0.51*unit*weight)} l=0.5 nf={1+floor((0.4+0.51*unit*weight)/4.5)} ad={(0.4+0.51*unit*weight)*0.29} as={(0.4+0.51*unit*weight)*0.29} pd={2*(0.4+0.51*unit*weight)+0.58} ps={2*(0.4+0.51*unit*weight)+0.58} $ in when set towards DP
 xdp_m GDPM DP GDPM VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.255*unit*weight)} l=0.5 nf={1+floor((0.16+0.255*unit*weight)/4.5)} ad={(0.16+0.255*unit*weight)*0.29} as={(0.16+0.255*unit*weight)*0.29} pd={2*(0.16+0.255*unit*weight)+0.58} ps={2*(0.16+0.255*unit*weight)+0.58} $ in when clear
 xsdp_h GDPH CP VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
 xsdp_m GDPM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
@@ -87,7 +89,7 @@ xqdp_h GDPH CP DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xqdp_m GDPM BB DP DP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * Load DN
-xdn_h GDNH DN GDNH VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.51*unit*weight)} l=0.5 nf={1+floor((0.16+0.51*unit*weight)/4.5)} ad={(0.16+0.51*unit*weight)*0.29} as={(0.16+0.51*unit*weight)*0.29} pd={2*(0.16+0.51*unit*weight)+0.58} ps={2*(0.16+0.51*unit*weight)+0.58} $ in when set towards DN
+xdn_h GDNH DN GDNH VSS sky130_fd_pr__nfet_01v8 w={(0.4+0.51*unit*weight)} l=0.5 nf={1+floor((0.4+0.51*unit*weight)/4.5)} ad={(0.4+0.51*unit*weight)*0.29} as={(0.4+0.51*unit*weight)*0.29} pd={2*(0.4+0.51*unit*weight)+0.58} ps={2*(0.4+0.51*unit*weight)+0.58} $ in when set towards DN
 xdn_m GDNM DN GDNM VSS sky130_fd_pr__nfet_01v8 w={(0.16+0.255*unit*weight)} l=0.5 nf={1+floor((0.16+0.255*unit*weight)/4.5)} ad={(0.16+0.255*unit*weight)*0.29} as={(0.16+0.255*unit*weight)*0.29} pd={2*(0.16+0.255*unit*weight)+0.58} ps={2*(0.16+0.255*unit*weight)+0.58} $ in when clear
 xsdn_h GDNH CN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 ad={(0.42+0.1*unit*weight)*0.29} as={(0.42+0.1*unit*weight)*0.29} pd={2*(0.42+0.1*unit*weight)+0.58} ps={2*(0.42+0.1*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
 xsdn_m GDNM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
@@ -107,8 +109,10 @@ csb SB VSS 0.5f
 crun RUN VSS 0.5f
 
 * Place the binary weights
+* The weight of 4 is drawn at 4.3, because on the extraction it came out 7%
+* light at taps 1 and 7, and the carry from 7 to 8 was then the largest step.
 xw3 VDD VSS DP DN TRIM_M3 TRIM_S SB wf_trim_large weight=8 unit={unit}
-xw2 VDD VSS DP DN TRIM_M2 TRIM_S SB wf_trim_large weight=4 unit={unit}
+xw2 VDD VSS DP DN TRIM_M2 TRIM_S SB wf_trim_large weight=4.3 unit={unit}
 xw1 VDD VSS DP DN TRIM_M1 TRIM_S SB wf_trim_weight weight=2 unit={unit}
 xw0 VDD VSS DP DN TRIM_M0 TRIM_S SB wf_trim_weight weight=1 unit={unit}
 

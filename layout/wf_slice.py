@@ -24,7 +24,7 @@ TRACK_WIDTH = 0.2
 DEVICE_GAP = 0.3
 GROUP_GAP = 1.4
 TAP_HEIGHT = 0.41
-BALANCE = 9.0
+BALANCE = 2.0
 
 
 def snap(value):
@@ -169,36 +169,35 @@ def mos(sheet, x0, model, width, length, columns, gates, mirror=False):
 def trim_side(sheet, x0, tiles, gate, load, mirror=False):
     """One side's trim capacitors, each in a tile with its switch and shorting pfet.
 
-    A tile holds a capacitor island (fingers of 0.5 um on the gate net, whose
-    columns form the tile's own node), a switch island (node, line, VSS), a
-    substrate tap and, under them in a small well on the gate net, the pfet
-    (node, line, gate net) that shares the switch's poly. The node stays
-    inside the tile, on a met1 strap under the islands, because it loads the
-    gate net whenever its capacitor is out. tiles holds (capacitor width,
-    fingers, switch width, node, line); load is the width of the always-on
-    capacitor, drawn last with its channel side on VSS. Returns the right edge
-    used.
+    A tile holds the capacitor (fingers of 0.5 um on the gate net, whose
+    columns form the tile's own node) and its switch (node, line, VSS) on one
+    island that shares the last node column, a substrate tap under them and,
+    over the switch in a small well on the gate net, the pfet (node, line,
+    gate net) that shares the switch's poly. The node stays inside the tile,
+    on a met1 strap under the islands, because it loads the gate net whenever
+    its capacitor is out. tiles holds (capacitor width, fingers, switch width,
+    node, line); load is the width of the always-on capacitor, drawn last
+    with its channel side on VSS. Returns the right edge used.
     """
     deepest = max([width for width, *_ in tiles] + [switch for _, _, switch, *_ in tiles] + [load])
     ptap_top = -deepest - 0.4
-    well_top = ptap_top - TAP_HEIGHT - 0.15
-    pfet_top = well_top - 0.18
-    tap_top = pfet_top - 0.42 - 0.27
-    rail = tap_top - TAP_HEIGHT / 2
-    well_bottom = tap_top - TAP_HEIGHT - 0.18
     strap = -deepest - 0.2
+
+    # Stack each pfet and its well tap over the capacitor bar
+    # The pfet keeps 0.15 um from the bar's npc.
+    pfet_low, pfet_high = 1.17, 1.59
+    tap_low, tap_high = pfet_high + 0.27, pfet_high + 0.27 + TAP_HEIGHT
 
     # Lay the tiles out, then the load
     places, x = [], x0 + 0.9
     for width, nf, switch, node, line in tiles:
         places.append(x)
-        x += (nf + 1) * SD + nf * 0.5 + 0.27 + 2 * SD + 0.15 + 0.35 + 0.115 + DEVICE_GAP
+        x += (nf + 2) * SD + nf * 0.5 + 0.085 + 0.15 + 0.35 + 0.115 + DEVICE_GAP
     load_x = x
     load_nf = split(load)
     right = load_x + (load_nf + 1) * SD + load_nf * 0.15
     exit_x = right + 0.35
-    rail_x = exit_x + 0.5
-    extent = rail_x + 0.3 - x0
+    extent = exit_x + 0.5 - x0
     if mirror:
         sheet = Reflected(sheet, x0 + extent / 2)
 
@@ -206,18 +205,19 @@ def trim_side(sheet, x0, tiles, gate, load, mirror=False):
     # Magic's latch-up rule did not count a substrate tap beyond the wells, so
     # each tile taps the substrate between its switch and the next tile.
     bar_left = places[0] + 0.05
-    gates = [start + (nf + 1) * SD + nf * 0.5 + 0.27 + SD for start, (_, nf, *_) in zip(places, tiles)]
+    gates = [start + (nf + 1) * SD + nf * 0.5 + 0.085 for start, (_, nf, *_) in zip(places, tiles)]
     for number, (start, (width, nf, switch, node, line)) in enumerate(zip(places, tiles)):
         end = start + (nf + 1) * SD + nf * 0.5
         sheet.box("diff", start, -width, end, 0)
         columns = [start + k * (SD + 0.5) + SD / 2 for k in range(nf + 1)]
         for k in range(nf):
             sheet.box("poly", start + SD + k * (SD + 0.5), -width - 0.13, start + SD + k * (SD + 0.5) + 0.5, 0.97)
-        gate_x = end + 0.27 + SD
-        sheet.box("diff", end + 0.27, -switch, gate_x + 0.15 + SD, 0)
-        columns.append(end + 0.27 + SD / 2)
+        # The switch gate keeps 0.085 um clear of the shared column, which runs
+        # deeper than the switch along the capacitor (poly.4).
+        gate_x = end + 0.085
+        sheet.box("diff", end - SD, -switch, gate_x + 0.15 + SD, 0)
         for x in columns:
-            column_contacts(sheet, x, -width if x < end else -switch, 0)
+            column_contacts(sheet, x, -max(width, switch), 0)
             sheet.box("met1", x - 0.115, strap - 0.115, x + 0.115, 0.09)
         sheet.box("met1", columns[0] - 0.115, strap - 0.115, columns[-1] + 0.115, strap + 0.115)
 
@@ -229,30 +229,36 @@ def trim_side(sheet, x0, tiles, gate, load, mirror=False):
         middle = tap_strip(sheet, gate_x + 0.35, end_x, ptap_top, "VSS", "psdm")
         sheet.box("met1", vss_x - 0.115, middle - 0.145, vss_x + 0.115, low + 0.145)
         sheet.box("met1", vss_x - 0.115, middle - 0.145, gate_x + 0.8, middle + 0.145)
-        sheet.box("poly", gate_x, pfet_top - 0.42 - 0.13, gate_x + 0.15, 0.47)
-        sheet.box("poly", gate_x + 0.075 - 0.165, 0.2, gate_x + 0.075 + 0.165, 0.47)
+        sheet.box("poly", gate_x, -switch - 0.13, gate_x + 0.15, pfet_high + 0.13)
+        sheet.box("poly", gate_x + 0.085 - 0.165, 0.2, gate_x + 0.085 + 0.165, 0.47)
         line_x = gate_x + 0.15 + SD + 0.35
-        sheet.square("licon", gate_x + 0.075, 0.335, CONTACT)
-        sheet.box("npc", gate_x + 0.075 - 0.185, 0.15, gate_x + 0.075 + 0.185, 0.7)
-        sheet.box("li", gate_x + 0.075 - 0.165, 0.25, line_x + 0.165, 0.42)
+        sheet.square("licon", gate_x + 0.085, 0.335, CONTACT)
+        sheet.box("npc", gate_x + 0.085 - 0.185, 0.15, gate_x + 0.085 + 0.185, 0.7)
+        sheet.box("li", gate_x + 0.085 - 0.165, 0.25, line_x + 0.165, 0.42)
         sheet.square("mcon", line_x, 0.335, CONTACT)
         sheet.pin(line_x, 0.335, line)
 
-        # Short the node to the gate net through the pfet below
-        sheet.box("diff", gate_x - SD, pfet_top - 0.42, gate_x + 0.15 + SD, pfet_top)
+        # Short the node to the gate net through the pfet above
+        # The pfet sits over the switch, between the capacitor bar and the
+        # channel, so its source and well tap join the bar on li and the gate
+        # net needs no rail along the array.
+        sheet.box("diff", gate_x - SD, pfet_low, gate_x + 0.15 + SD, pfet_high)
         node_x, source_x = gate_x - SD / 2, gate_x + 0.15 + SD / 2
-        low, _ = column_contacts(sheet, node_x, pfet_top - 0.42, pfet_top)
-        sheet.box("met1", node_x - 0.115, low - 0.145, node_x + 0.115, strap + 0.115)
-        low, _ = column_contacts(sheet, source_x, pfet_top - 0.42, pfet_top)
-        sheet.box("met1", source_x - 0.115, rail - 0.145, source_x + 0.115, low + 0.145)
-        sheet.box("psdm", gate_x - SD - 0.125, pfet_top - 0.42 - 0.125, gate_x + 0.15 + SD + 0.125,
-                  ptap_top - TAP_HEIGHT)
+        low, _ = column_contacts(sheet, node_x, pfet_low, pfet_high)
+        sheet.box("met1", columns[-1] - 0.115, 0, node_x + 0.115, low + 0.145)
+        sheet.square("licon", source_x, (pfet_low + pfet_high) / 2, CONTACT)
+        sheet.box("psdm", gate_x - SD - 0.125, pfet_low - 0.125, gate_x + 0.15 + SD + 0.125, pfet_high + 0.125)
 
         # Keep the well on the gate net to this pfet and its tap
         # The well's junction to the substrate loads the gate net, so every
         # tile has a well of its own.
-        sheet.box("nwell", gate_x - SD - 0.18, well_bottom, gate_x + 0.15 + SD + 0.18, well_top)
-        tap_strip(sheet, gate_x - SD, gate_x + 0.15 + SD, tap_top, gate, "nsdm")
+        sheet.box("nwell", gate_x - SD - 0.18, pfet_low - 0.18, gate_x + 0.15 + SD + 0.18, tap_high + 0.18)
+        sheet.box("tap", gate_x - SD, tap_low, gate_x + 0.15 + SD, tap_high)
+        sheet.box("nsdm", gate_x - SD - 0.125, tap_low - 0.125, gate_x + 0.15 + SD + 0.125, tap_high + 0.125)
+        sheet.square("licon", gate_x + 0.075, (tap_low + tap_high) / 2, CONTACT)
+        sheet.box("li", gate_x - SD + 0.05, (tap_low + tap_high) / 2 - 0.165, gate_x + 0.15 + SD - 0.05,
+                  (tap_low + tap_high) / 2 + 0.165)
+        sheet.box("li", source_x - 0.085, 0.75, source_x + 0.085, (tap_low + tap_high) / 2)
 
     # Draw the always-on capacitor
     sheet.box("diff", load_x, -load / load_nf, right, 0)
@@ -276,11 +282,9 @@ def trim_side(sheet, x0, tiles, gate, load, mirror=False):
     sheet.square("mcon", exit_x, 0.835, CONTACT)
     sheet.pin(exit_x, 0.835, gate)
 
-    # Implant the islands and join the wells to the gate net
+    # Implant the islands
     sheet.box("psdm", places[0] - 0.2, ptap_top - TAP_HEIGHT - 0.125, exit_x, ptap_top + 0.2)
     sheet.box("nsdm", x0 + 0.7, -deepest - 0.125, right + 0.125, 0.18)
-    sheet.box("met1", gates[0] - SD, rail - 0.145, rail_x + 0.115, rail + 0.145)
-    sheet.pin(rail_x, rail, gate)
     return x0 + extent
 
 
@@ -398,7 +402,8 @@ def channel(sheet, lower, upper, extra, pairs, first, fixed=(), extra_up=()):
     bands by a met2 jog between the nearest lower and upper pins, whose stubs
     run on to it. In the lower band each matched pair takes adjacent tracks of
     equal length between VSS shields, and the first net's stubs rise to the
-    second's track, so both see the same wiring. extra and extra_up hold
+    second's track, so both see the same wiring. The first two pairs also
+    take upper tracks of equal length. extra and extra_up hold
     further (x, net) points that a lower or upper track must reach, and the
     nets in fixed take the tracks right after the pairs', so that channels
     side by side can share them. Returns the track heights of both bands and
@@ -409,18 +414,24 @@ def channel(sheet, lower, upper, extra, pairs, first, fixed=(), extra_up=()):
     up_spans = span_of([(x, n) for x, _, n in upper] + list(extra_up))
     pairs_here = [(one, other) for one, other in pairs if one in low_spans and other in low_spans]
 
-    # Match the lengths of each pair
-    for one, other in pairs_here:
-        (low_1, high_1), (low_2, high_2) = low_spans[one], low_spans[other]
-        grow = (high_2 - low_2) - (high_1 - low_1)
-        if grow > 0:
-            low_spans[one] = (low_1 - grow, high_1) if low_1 < low_2 else (low_1, high_1 + grow)
-        else:
-            low_spans[other] = (low_2, high_2 - grow) if high_2 > high_1 else (low_2 + grow, high_2)
+    # Match the lengths of each pair, and of the latch's pairs in the upper band
+    for spans, matched in ((low_spans, pairs), (up_spans, pairs[:2])):
+        for one, other in matched:
+            if one not in spans or other not in spans:
+                continue
+            (low_1, high_1), (low_2, high_2) = spans[one], spans[other]
+            grow = (high_2 - low_2) - (high_1 - low_1)
+            if grow > 0:
+                spans[one] = (low_1 - grow, high_1) if low_1 < low_2 else (low_1, high_1 + grow)
+            else:
+                spans[other] = (low_2, high_2 - grow) if high_2 > high_1 else (low_2 + grow, high_2)
 
     # Reserve the shielded tracks, then pack the lower band
-    unions = [(min(low_spans[a][0], low_spans[b][0]), max(low_spans[a][1], low_spans[b][1]))
-              if (a, b) in pairs_here else None for a, b in pairs]
+    # A pair with one net here keeps both tracks, so that channels side by side
+    # still agree.
+    present = [[net for net in pair if net in low_spans] for pair in pairs]
+    unions = [(min(low_spans[n][0] for n in nets), max(low_spans[n][1] for n in nets)) if nets else None
+              for nets in present]
     taken = [[low_spans["VSS"]]]
     low_track = {"VSS": 0}
     shields = []
@@ -431,10 +442,11 @@ def channel(sheet, lower, upper, extra, pairs, first, fixed=(), extra_up=()):
         if k > 0 and unions[k - 1] is None:
             taken[-1].append(unions[k])
             shields.append((len(taken) - 1, unions[k]))
-        low_track[one], low_track[other] = len(taken), len(taken) + 1
+        for net in present[k]:
+            low_track[net] = len(taken) + (one, other).index(net)
         cover = [union for union in unions[k: k + 2] if union]
         shield = (min(c[0] for c in cover), max(c[1] for c in cover))
-        taken += [[low_spans[one]], [low_spans[other]], [shield]]
+        taken += [[low_spans[net]] if net in low_spans else [] for net in (one, other)] + [[shield]]
         shields.append((len(taken) - 1, shield))
     for net in fixed:
         if net in low_spans:
@@ -597,30 +609,33 @@ def clock_devices():
 def core_devices(kick):
     """Preamplifier, latch and release devices.
 
-    The latch pfets sit over the latch nfets, and the precharge pfets over
-    the release devices, so that every net of the latch crosses straight. The cascodes (split into 1 um fingers) and the input pair (split into 2 um
-    fingers, AABBBBAA, so that XP and XN have the same drain columns) are common
-    centroid between grounded dummies on their own diffusion, and the right half
-    of each is drawn mirrored. The kick cancellers flank the pair's dummies."""
+    The release devices and the latch come first, next to the trim. The latch
+    pfets sit over the latch nfets, and the precharge pfets over the release
+    devices, so that every net of the latch crosses straight. The cascodes
+    (two 2 um devices a side) and the input pair (split into 2 um fingers,
+    AABBBBAA, so that XP and XN have the same drain columns) are common
+    centroid between grounded dummies on their own diffusion, and the right
+    half of each is drawn mirrored. The reset devices of XN and XP flank the
+    cascodes, and the kick cancellers flank the pair's dummies."""
     lvt = "nfet_01v8_lvt"
     cascode_p = fingers("nfet_01v8", 2, 0.15, 1, "DP", "CLKC", "XP")
     cascode_n = fingers("nfet_01v8", 2, 0.15, 1, "DN", "CLKC", "XN")
-    n = [fingers("nfet_01v8", 0.42, 0.15, 1, "XP", "CLKB", "VSS"),
+    n = [fingers("nfet_01v8", 2, 0.3, 1, "QP", "DP", "VSS"),
+         ("nfet_01v8", 2, 0.3, ["QP", "VSS", "QN"], ["QN", "QP"]),
+         fingers("nfet_01v8", 2, 0.3, 1, "QN", "DN", "VSS") + (True,),
+         fingers("nfet_01v8", 0.42, 0.15, 1, "LT", "CLKB", "VSS"),
+         fingers("nfet_01v8", 0.42, 0.15, 1, "XN", "CLKB", "VSS") + (True,),
          dummy("nfet_01v8", 2, 0.15),
          cascode_p + (True,), cascode_n, cascode_n + (True,), cascode_p,
          dummy("nfet_01v8", 2, 0.15) + (True,),
+         fingers("nfet_01v8", 0.42, 0.15, 1, "XP", "CLKB", "VSS"),
          fingers(lvt, kick, 0.3, split(kick), "CLKB", "INP", "CLKB"),
          dummy(lvt, 2, 0.3),
          (lvt, 2, 0.3, ["VS", "XP", "VS", "XN", "VS", "XN", "VS", "XP", "VS"],
           ["INP", "INP", "TAP", "TAP", "TAP", "TAP", "INP", "INP"]),
          dummy(lvt, 2, 0.3) + (True,),
          fingers(lvt, kick, 0.3, split(kick), "CLKB", "TAP", "CLKB") + (True,),
-         fingers("nfet_01v8", 0.42, 0.15, 1, "XN", "CLKB", "VSS") + (True,),
-         fingers("nfet_01v8", 3, 0.15, 1, "VSS", "CLKB", "VS"),
-         fingers("nfet_01v8", 2, 0.3, 1, "QP", "DP", "VSS"),
-         ("nfet_01v8", 2, 0.3, ["QP", "VSS", "QN"], ["QN", "QP"]),
-         fingers("nfet_01v8", 2, 0.3, 1, "QN", "DN", "VSS") + (True,),
-         fingers("nfet_01v8", 0.42, 0.15, 1, "LT", "CLKB", "VSS")]
+         fingers("nfet_01v8", 3, 0.15, 1, "VSS", "CLKB", "VS")]
     tail = fingers("pfet_01v8", 1, 0.15, 1, "VDD", "CLKB", "LT")
     p = [fingers("pfet_01v8", 2, 0.15, 1, "DP", "CLKC", "VDD") + (True,),
          ("pfet_01v8", 4, 0.3, ["QP", "LT", "QN"], ["QN", "QP"]),
@@ -646,7 +661,7 @@ def output_devices():
 def trim_devices(unit, load):
     """Trim tiles of DP and DN, and the decode of every weight, whose nfets
     and pfets are listed in the same order where they pair up."""
-    weights = [("W3", 8, "TRIM_M3", True), ("W2", 4, "TRIM_M2", True), ("W1", 2, "TRIM_M1", False),
+    weights = [("W3", 8, "TRIM_M3", True), ("W2", 4.3, "TRIM_M2", True), ("W1", 2, "TRIM_M1", False),
                ("W0", 1, "TRIM_M0", False), ("WH", 0.5, "RUN", False)]
     decode_n = [[fingers("nfet_01v8", 0.42, 0.15, 1, "SB", "TRIM_S", "VSS"),
                  fingers("nfet_01v8", 0.42, 0.15, 1, "RUN", "CAL_EN", "VSS")]]
@@ -656,7 +671,7 @@ def trim_devices(unit, load):
     for name, weight, bit, large in weights:
         net = {key: f"{name}_{key}" for key in ("BB", "PP", "PN", "CP", "CN")}
         base = 0.16 if large else 0.42
-        parts = [("H", base + 0.51 * unit * weight, 0.1), ("M", base + 0.255 * unit * weight, 0.05)]
+        parts = [("H", (0.4 if large else base) + 0.51 * unit * weight, 0.1), ("M", base + 0.255 * unit * weight, 0.05)]
         if not large:
             parts.append(("L", 0.42, 0))
         for side, towards, away in (("DP", "CP", "CN"), ("DN", "CN", "CP")):
@@ -696,7 +711,7 @@ def draw_slice(layout, name, unit, load, reservoir, kick):
     core_n, core_p = core_devices(kick)
     output_n, output_p = output_devices()
 
-    # Place nfets below the tracks and pfets above
+    # Place the trim, nfets below the tracks and pfets above
     # Both trim sides sit between their decode and the core, so their control
     # lines stay short and out of the core's channel. The DN side is drawn in
     # the upper row over the DP side, so both leave right at the core.
@@ -709,14 +724,18 @@ def draw_slice(layout, name, unit, load, reservoir, kick):
     right = max(trim_side(sheet, start, tiles_dp, "DP", load_width),
                 trim_side(trim_upper, start, tiles_dn, "DN", load_width))
     boundary = right + 0.6
-    places, x = row(sheet, [("n", core_n)], depth, boundary + 0.6)
-    latch = places[-3] - mos(scratch, 0, *core_p[0]) - DEVICE_GAP
-    _, x_upper = row(upper, [("p", core_p, latch)], depth)
-    lead = sum(mos(scratch, 0, *device) + DEVICE_GAP for device in output_n[:2])
-    first = max(x + 0.9, x_upper + 0.9 - lead)
-    places, x = row(sheet, [("n", output_n + clock_n, first), ("n", calsw_n)], depth, x)
-    switch = places[len(output_n) + len(clock_n)]
-    row(upper, [("p", output_p + clock_p, first + lead), ("p", calsw_p, switch)], depth, x_upper)
+    # Place the core, the clock chain and the output stage
+    # The release devices face the trim exit, flanked by the output pulldowns
+    # on QP and QN, so DP, DN, QP and QN stay short. The clock chain and the
+    # rest of the output stage take the upper row over the cascodes, nfets
+    # included, next to the loads of CLKB and CLKC.
+    pulls = [output_n[0], output_n[1] + (True,)]
+    places, x = row(sheet, [("n", pulls[:1] + core_n[:3] + pulls[1:] + core_n[3:])], depth, boundary + 0.6)
+    latch = places[2] - mos(scratch, 0, *core_p[0]) - DEVICE_GAP
+    _, x_upper = row(upper, [("p", core_p + clock_p, latch), ("n", clock_n[::-1] + output_n[2:]),
+                             ("p", output_p)], depth)
+    places, x = row(sheet, [("n", calsw_n)], depth, x)
+    row(upper, [("p", calsw_p, places[0])], depth, x_upper)
 
     # Place the VS capacitors over the input pair
     pump = snap(4.8 * math.sqrt(reservoir)) / 1000
@@ -733,28 +752,30 @@ def draw_slice(layout, name, unit, load, reservoir, kick):
     lower_core = [pin for pin in sheet.pins if pin[0] >= boundary]
     shared = ({n for _, _, n in lower_trim + trim_upper.pins} & {n for _, _, n in lower_core + upper.pins}) - {"VDD"}
     fixed = sorted(shared - {"VSS", "DP", "DN"})
-    edge_points = [(boundary, net) for net in sorted(shared)]
-    trim_y, trim_up_y, trim_edge = channel(sheet, lower_trim, trim_upper.pins, edge_points + [(boundary - 0.45, "DN")],
-                                           PAIRS, ["DN"] + CRITICAL, fixed, [(boundary, "VDD")])
+    # DN leaves the trim on the upper tracks, so it does not climb the trim's
+    # taller channel.
+    joins = [(boundary, "VDD"), (boundary + 0.45, "DN")]
+    edge_points = [(boundary, net) for net in sorted(shared - {"DN"})]
+    trim_y, trim_up_y, trim_edge = channel(sheet, lower_trim, trim_upper.pins, edge_points,
+                                           PAIRS, ["DN"] + CRITICAL, fixed, joins)
     low_y, up_y, edge = channel(sheet, lower_core, upper.pins, extra + edge_points, PAIRS, CRITICAL,
-                                fixed, [(boundary, "VDD")])
-    assert all(abs(trim_y[net] - low_y[net]) < 0.001 for net in shared), "shared tracks differ"
+                                fixed, joins)
+    assert all(abs(trim_y[net] - low_y[net]) < 0.001 for net in shared - {"DN"}), "shared tracks differ"
 
-    # Balance DN's climb from the upper row with a stub on DP's exit
-    # Without it DN carried 0.9 fF more than DP in the extraction.
+    # Balance DN's longer way through the upper band with a stub on DP's exit
+    # Without it DN carried 0.1 fF to 0.2 fF more than DP in the extraction.
     exit_x = max(x for x, y, net in lower_trim if net == "DP" and y > 0)
-    top = trim_y["DN"] + 0.13
-    sheet.box("met1", exit_x - 0.115, top - 0.2, exit_x + 0.115, top + BALANCE)
+    sheet.box("met1", exit_x - 0.115, trim_y["DP"], exit_x + 0.115, trim_y["DP"] + BALANCE)
     for part, at in ((upper, edge), (trim_upper, trim_edge)):
         sheet.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(0, snap(at)))))
 
-    # Join the two VDD tracks at the common edge
-    sheet.box("met1", boundary - 0.115, min(up_y["VDD"], trim_up_y["VDD"]), boundary + 0.115,
-              max(up_y["VDD"], trim_up_y["VDD"]))
-    for y in (up_y["VDD"], trim_up_y["VDD"]):
-        sheet.box("met1", boundary - 0.13, y - 0.16, boundary + 0.13, y + 0.16)
-        sheet.box("met2", boundary - 0.13, y - 0.16, boundary + 0.13, y + 0.16)
-        sheet.square("via1", boundary, y, 0.15)
+    # Join the upper tracks of VDD and DN at the common edge
+    for x, net in joins:
+        sheet.box("met1", x - 0.115, min(up_y[net], trim_up_y[net]), x + 0.115, max(up_y[net], trim_up_y[net]))
+        for y in (up_y[net], trim_up_y[net]):
+            sheet.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            sheet.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            sheet.square("via1", x, y, 0.15)
     mim(sheet, pump_x, 1.6, pump, low_y["CLKP"], drop_x, low_y["VS"])
     mim(sheet, ballast_x, 1.6, ballast, low_y["VSS"], drop_x, low_y["VS"])
 

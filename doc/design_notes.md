@@ -95,6 +95,10 @@ Process is the largest term at taps 1 and 4: from ss to ff at 1.8 V the range at
 
 Attempt 1 shared one level among the slices in the bench, and each decision started from the operating point, so the level held its unclocked value. At ss_hot it left tap 7 with a 9.3 mV step, and at ff_cold tap 1 with 25.0 mV of range. Attempt 2 checked the clamp with an ideal level before a divider was built, and the clamp changed little, because the pair's current, not the pump's depth, sets how far VS has risen when the latch releases. In attempt 3 each level was settled in a 300 ns clocked run and then set as the initial condition of every decision. VB1 rose from 97 mV to 153 mV and VB7 from 128 mV to 202 mV between 0 C and 85 C, but only 0.85 of that reaches VS, and the plate is driven through a switch while the pair is already discharging. Tap 7's drift fell by half, tap 1's did not move, both ranges fell below 32 mV, and slice 7 took a 17 mV offset at code 0 because its kick canceller was sized for the unshifted VS. No attempt holds the drift at code ±15 within 5% at both taps or narrows the spread over the corners, so `wf_bias` stays out of the product and the rows stay open with the figures of the first table.
 
+**The weights of 4 and 8 came out light on the drawn slice.** The trim search (`signoff sim ... trim`, tt) on the extraction gave the weights of 1, 2, 4 and 8 as 1.00, 1.97, 3.02 and 7.40 steps at slice 1 and 1.00, 1.84, 2.06 and 5.83 at slice 7, so the code 3 to 4 carry went backwards at slice 7, and the schematic without wiring gave 1.00, 2.0, 3.9 and 8.0. Going from clear to set, a weight without a base trades its whole capacitor against the node of its half capacitor, whose strap and junctions stay on the other side, so it loses a fixed 1.5 fF or so, which is half of the weight of 4 at tap 7. The whole capacitor of those weights now has a base of 0.4 um, and the weight of 4 is drawn at 4.3. With the compact layout the search gave 0.99, 1.99, 3.74 and 8.13 at slice 1 and 1.00, 1.88, 3.78 and 7.55 at slice 7 at ff_cold before the weight of 4 was raised, and afterwards the largest step at ff_cold fell from 3.28 mV to 2.55 mV.
+
+**Larger units for trim_range (scratch, not kept).** With the weights corrected, the largest step at ff_cold was 2.55 mV at slice 1, 2.19 mV at slice 2, 2.08 mV at slice 6 and 1.77 mV at slice 7, so the units of those taps were raised to 1.08, 1.0, 0.52 and 0.48 to bring each near 2.75 mV. The trim search gave 3.58 mV, 2.81 mV, 3.41 mV and 3.26 mV at ff_cold instead, and 3.51 mV at slice 1 at tt. The step does not scale with the unit, because the capacitors of weight 8 at slice 1 pass 4.5 um and split into two fingers, and slice 7's threshold at code 0 moved from -0.6 mV to +4.1 mV with the heavier DP and DN, which brought back a reversed step. The units were returned to their values in the tap table. The range at slice 7 with the larger unit was 18.4 mV at ff_cold and 25.5 mV at ss_cold.
+
 ## Ladder and clock buffer
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
@@ -124,6 +128,28 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 **Attempt 3 at decisions_after_trim: kick cancellers at the source (in the design).** Each input carries a copy of the input device (nfet_01v8_lvt, L = 0.3 um) with its source and drain on CLKB. CLKB falls as the cascodes open, so the copy gains inversion charge at the moment the pair pushes its charge out, and draws about the same charge back from the input. Both charges follow the gate's overdrive over the same threshold. A canceller on CLKP, which falls about 100 ps later, left half of the shift, because the pair's rush comes first and counts for more in the decision. On CLKB the width per tap was trimmed on the `cal_conv` difference at tt and ss_hot (0.8 um at tap 1 to 4.2 um at tap 6, `kick` in the tap table), and the CLKB pull-down was doubled to keep its edge. With the trim of that time, the largest difference over the seven taps was 0.50 mV at tt, 0.40 mV at ss_cold, 0.52 mV at ss_hot and 1.34 mV at ff_cold (tap 4), against -8.5 mV before. The plan's share for this term is 0.3 mV, so it is not met at any corner. The difference has no fixed sign from corner to corner, so a different width does not remove it: the cancellers' charge arrives as a step while the pair's spreads over the evaluation, and their balance moves with the corner. Clock-to-output at tap 1 at ss_cold stayed at 1.21 ns (schematic `slice_delay`). `trim_mismatch` at tt, two samples, with the first widths, gave 1 and 0 wrong decisions at 4 mV, against 6 and 5 before.
 
 **Trim codes carried across temperature (cross_temperature, tt, schematic).** `make cross_temperature` writes the header that signoff writes for a mismatch sample (the corner's model files with `MC_MM_SWITCH=1` and `.option seed=N`) with the five seeds in `tests/cases`, and puts all seven slices on the ladder. For each seed it finds the codes as the controller does, sign first and then the four magnitude bits, with every comparator's input on its own tap, once at 0 C and once at 85 C. It then finds each slice's threshold in conversion with its own codes and with the codes of the other temperature. Every run of a seed parses the same netlist, so the mismatch draw is the same at both temperatures. With the cells of the trim table above, the worst threshold error with carried codes is 4.07 mV (seed 3, slice 2, code +6 found at 0 C where 85 C needs +4), against at most 1.50 mV with each temperature's own codes. Taking the error as linear in temperature, it reaches 4 mV after a change of 83 C, so RST_N must be pulsed to recalibrate once the die has warmed or cooled by 83 C since the last calibration. Seeds 1 and 2 ran while the units of taps 6 and 7 were changed to 0.42 and 0.34, and their worst error was 3.30 mV. The five seeds gave codes of at most 6, so an offset that needs a code near 15 would drift by two and a half times as much. The run at ss_cold, the second corner of the make target, was not made. One seed takes about 7 CPU minutes at tt.
+
+**The extracted converter benches were too slow for the CI budget.** With the drawn slices, `ramp` took 29 minutes a corner and `trim_mismatch` 17.5 minutes a sample under full load, and a clean-clone CI run took 62.5 minutes. The sign-off configurations now run ngspice with KLU (`option klu` in their `[spice]` init), which took `kickback` at ss_cold from 471 s to 315 s with the same figure (0.231 mV) and left the trim search's figures unchanged. The trim search's own ngspice keeps the default solver, because in a scratch search of slices 4 to 6 at ff_cold KLU stopped the 89th transient with a timestep error that the default solver, given the same commands, did not meet.
+
+## Power
+
+**Drawing the slice raised `ramp.power_mw` from 0.910 mW to 1.708 mW at tt.** The schematic estimate of each slice's supply current was split by function in a scratch copy of the per-tap netlists, with the wiring of Magic's extraction of wf_slice1 added as lumped loads on each net, each slice alone on its tap at tt with VIN 20 mV above it. The latch column is the current of the latch tail, and the clock chain is the three inverters of CLKB, CLKD and CLKP with the pump plate:
+
+| Slice | Precharge of DP and DN | Clock chain | Latch | Sum |
+|---|---|---|---|---|
+| 1 | 87 uW | 122 uW | 46 uW | 255 uW |
+| 4 | 60 uW | 83 uW | 61 uW | 204 uW |
+| 7 | 58 uW | 74 uW | 44 uW | 176 uW |
+
+The seven slices add up to 1.44 mW. The clock buffer into its 350 fF load takes 256 uW (175 fF would take 142 uW), and the ladder 80 uW. The precharge term is the charge that DP and DN lose before VS cuts the pair off, about 2 C_D dV_D, so it follows everything on DP and DN, the trim capacitors included, and the VS reservoir that the charge budget sizes from it. The pump plate of tap 1 (reservoir 2.0) alone takes about 60 uW. About half of each latch current is the crowbar through the tail and the latch pfets into the release devices while DP and DN are still high.
+
+**Attempt 1 at power: the slice drawn compact (in the design).** The release devices and latch sit at the trim's exit, the clock chain over the cascodes, and the trim tiles are shorter (see Layout). CLKB fell from 30.9 fF to 19.2 fF, CLKC from 22.5 fF to 14.4 fF and DP and DN from 35.4 fF to 28.0 fF. `ramp` at tt on the extraction gave 1.551 mW (scratch run of `signoff sim`), with no wrong code and 58 calibration cycles, and clock-to-output rose from 1.891 ns to 1.921 ns at ss_cold. In the lumped estimate, halving every net's wiring, a reservoir of 1.2 at tap 1 and the clock inverters at 2 um gave 183 uW, 148 uW and 129 uW for slices 1, 4 and 7, which with the buffer and ladder still adds to about 1.25 mW.
+
+**Attempt 2 at power: a latch tail that opens as DP or DN falls (scratch).** Two pfets with their gates on DP and DN, in parallel and in series with the clocked tail, keep the latch unsupplied until one of DP and DN has fallen by a threshold, which removes most of the crowbar. In the lumped estimate the latch current fell from 42 uW to 28 uW at tap 1 and from 51 uW to 24 uW at tap 4, but at ss_cold the latch never regenerated within the half period, because at 1.62 V the tail opens only once DP is near 1.1 V. With lvt pfets of 3 um by 0.35 um and a 3 um clocked tail it decided in 2.89 ns.
+
+**Attempt 3 at power: a narrower latch tail (scratch).** A tail of 1 um in place of 2 um saved 8 uW at taps 1 and 4 and raised clock-to-output at ss_cold from 1.74 ns to 2.09 ns in the lumped estimate.
+
+A ladder of 2 kohm segments in place of 1 kohm saves 40 uW, and in a scratch run of the drawn slices it left `slice_delay` at 1.892 ns and gave 0.146 mV of kickback at ss_cold, but it does not bring the sum under 1.2 mW and was not taken. The limit needs DP and DN near 15 fF together with a smaller VS reservoir and smaller clock inverters, which takes the trim folded into a block of its own beside the core, or a comparator with less charge on DP and DN per decision.
 
 ## Layout
 
@@ -205,4 +231,24 @@ Scaling the wiring in the extracted netlist of the variant with 4 um release dev
 
 **The kick cancellers lost their balance with the enlarged comparator.** The `cal_conv` study on the final cells (per-tap netlists without wire loads, `make cal_conv`) gives a largest calibration-to-conversion difference of 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against 0.50 mV, 0.40 mV, 0.52 mV and 1.34 mV with the comparator that the widths were trimmed on. The wider cascodes and the stronger clock inverters change the rush of charge at the rising edge that the cancellers are sized against, so the widths need trimming again on the drawn slice before `trim_mismatch` can be judged on it.
 
-**The crossings of the ranges (`make crossings`, drawn slices).** Each block's shortest bench was run once at ff, 1.62 V, 85 C with res and cap low, at ss, 1.62 V, 0 C with res and cap low, and at ff, 1.98 V, 0 C with res and cap high. Clock-to-output of slice 1 gave 1.331 ns, 2.069 ns and 0.975 ns, so the slow corner with low resistor and capacitor values misses the 2.0 ns limit by 69 ps. Its cause was not studied, and the case is listed. The `stress` bench gave 1.965 V, 2.097 V and 2.285 V. The three `kickback` runs, which now calibrate first, passed the 10-minute limit of the study configuration while nine runs shared the machine, and were not measured; the limit of every bench was then raised (30 minutes for `kickback`, 60 for `ramp`), because a calibrated converter on the extraction takes about ten minutes a corner under full load.
+**The crossings of the ranges (`make crossings`, drawn slices).** Each block's shortest bench was run once at ff, 1.62 V, 85 C with res and cap low, at ss, 1.62 V, 0 C with res and cap low, and at ff, 1.98 V, 0 C with res and cap high. Clock-to-output of slice 1 gave 1.331 ns, 2.069 ns and 0.975 ns, so the slow corner with low resistor and capacitor values misses the 2.0 ns limit by 69 ps. Its cause was not studied, and the case is listed. The `stress` bench gave 1.965 V, 2.097 V and 2.285 V. The three `kickback` runs, which now calibrate first, passed the 10-minute limit of the study configuration while nine runs shared the machine, and were not measured; the limit of every bench was then raised (30 minutes for `kickback`, 60 for `ramp`), because a calibrated converter on the extraction takes about ten minutes a corner under full load. On the compact drawing, with KLU and the 30-minute limit, the same target gave clock-to-output of 1.341 ns, 2.019 ns and 0.971 ns, stress of 1.970 V, 1.933 V and 2.287 V, and kickback of 0.061 mV, 0.047 mV and 0.270 mV at the three crossings, so clock-to-output at ss with res and cap low and stress at ff with res and cap high are still missed.
+
+**DP, DN and the clock nets carried most of the slice's switched wiring.** On Magic's extraction of wf_slice1, DP and DN carried 35.4 fF and 35.3 fF, CLKB 30.9 fF and CLKC 22.5 fF. The release devices and the latch now sit at the trim's exit with the precharge pfets over them, flanked by the output pulldowns on QP and QN, and the cascodes follow. The clock chain and the rest of the output stage take the upper row over the cascodes, so CLKB and CLKC no longer run to the far end of the core. DN leaves the trim on the trim's upper tracks and joins the core's upper band at the common edge, in place of a 14 um climb through the trim's channel, and DP's balancing stub is 2 um. In each trim tile the capacitor and its switch share the node column, and the shorting pfet and its well tap sit over the switch beside the capacitor bar, so DP and DN need no rail along the array. A sign-off run of the slice configuration passed (drc, lvs and pex on all seven cells, the layout fault), with clock_to_output at 1.928 ns at ss_cold and 1.816 ns at ss_hot, and slice_delay in the converter configuration gave 1.929 ns at ss_cold. The cells are 157.6 um wide (176.6 um before) and 29.1 um to 29.5 um high (29.1 um to 32.5 um before). Magic's extraction now gives:
+
+| Net | Slice 1 before | Slice 1 now | Slice 7 before | Slice 7 now |
+|---|---|---|---|---|
+| DP, DN | 35.4 fF, 35.3 fF | 28.0 fF, 27.9 fF | 33.8 fF, 33.9 fF | 27.1 fF, 27.0 fF |
+| CLKB | 30.9 fF | 19.2 fF | 30.4 fF | 18.9 fF |
+| CLKC | 22.5 fF | 14.4 fF | 20.6 fF | 13.1 fF |
+| XP, XN | 12.6 fF, 12.3 fF | 12.0 fF, 11.5 fF | 12.0 fF, 11.7 fF | 11.4 fF, 10.9 fF |
+| QP, QN | 10.4 fF, 10.5 fF | 8.7 fF, 8.8 fF | 10.2 fF, 10.3 fF | 8.7 fF, 8.8 fF |
+| CLKP, CLKD | 20.5 fF, 5.5 fF | 19.2 fF, 4.2 fF | 11.0 fF, 5.5 fF | 9.7 fF, 3.4 fF |
+| Q, QB | 8.3 fF, 8.5 fF | 11.6 fF, 12.1 fF | 8.3 fF, 8.5 fF | 10.4 fF, 10.8 fF |
+
+Q and QB grew, because they now run from the pulldowns at the latch to the keepers and output inverters in the upper row, but they switch only when the decision changes. XP carries 0.5 fF to 0.6 fF more than XN, mostly from the CLKC jog, which rises beside a cascode's XP column. About 15 fF of DP lies in the trim array (the li bar and finger poly along 33 um, 13 wells and the pfet contacts) and 13 fF in the core's channel (20 um of track to the cascodes, the jog to the precharge pfet and the upper track that matches DN's way out of the trim). DP and DN at 15 fF need a trim folded into a shorter block.
+
+**Spacing in the channel did not pay.** In scratch runs of the slice configuration, an empty track inside every pair and beside CLKB and CLKC made the channel taller and every net heavier (DP 32.1 fF, QP and QN 13 fF, 2.14 ns at ss_cold), and an empty track between DP and DN alone saved 0.3 fF. DP and DN on the tracks nearest the lower row saved 0.5 fF on DP but added 0.8 fF on QP and QN. A capacitor bar 0.16 um lower, with shorter finger poly, changed nothing.
+
+**Clock-to-output at code 0 moves by about 130 ps for each fF of imbalance between DP and DN.** In the slice-alone bench on the extracted slice 1 at ss_cold, 0.3 fF more on DP gave 1.956 ns and 0.3 fF more on DN 2.040 ns, against 1.996 ns, and 0.5 fF more on XN took 41 ps off while 0.5 fF more on QN added 37 ps (scratch runs). Moving the LT pulldown to the upper row left DN 0.3 fF lighter than DP and gave 2.10 ns, and a BAAB cascode order made XN and DN the heavier ones and gave 2.10 ns (scratch runs of the slice configuration). Coupling to CLKC counts beyond its share of the total, because CLKC's edge kicks the nets it couples to. A CLKC jog from the middle of the cascodes made XP and XN equal (11.8 fF each) but put 0.88 fF of CLKC on XN against 0.53 fF on XP, and gave 2.04 ns (scratch run of the slice configuration). The case 5 mV below the tap is always the slow one, so a layout change has to hold DP and DN, XP and XN, and QP and QN, and their coupling to the clocks, within a few tenths of a femtofarad.
+
+**The release-width fault no longer fails clock-to-output.** With the release devices at 4 um in netlist and layout, slice_delay in the converter configuration gave 1.972 ns at ss_cold on the extracted slice 1, below the 2 ns limit, because DP and DN are lighter. With 6 um release devices the slice-alone bench gave 2.187 ns at ss_cold (scratch run).
