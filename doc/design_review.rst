@@ -172,8 +172,9 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - One line for ``ramp.power_mw`` with ``wf_bias`` in it (950 uW), one for the logic
        (100 uW), and a 30 uA quiescent target for ``wf_bias``.
      - ``ramp`` at tt, the power goal with the logic
-     - open, listed. ``wf_bias`` is not built, and ``ramp`` gives 1.708 mW at tt on the drawn
-       slices, over the 1.2 mW limit
+     - open, listed. ``wf_bias`` is not built, and ``ramp`` gives 1.553 mW at tt on the compact
+       drawing of the slices (1.708 mW on the first drawing), over the 1.2 mW limit, after three
+       recorded attempts
    * - T5
      - The CI budget was full before the ``trim``, ``bias_startup``, model and layout runs
        and the faults were counted: about 300 CPU minutes.
@@ -181,6 +182,7 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - Start-up clocks the slices only over its last 200 ns, faults aim at short benches,
        ``trim_mismatch`` is shortened first, and 60 minutes is the hard limit.
      - a timed CI run on a clean clone
-     - open. A clean-clone CI run took 62.5 minutes, over the 60-minute limit, once the
-       converter benches simulated the drawn slices: ``ramp`` took 29 minutes a corner and
-       ``trim_mismatch`` 17.5 minutes a sample under full load
+     - closed. A clean-clone CI run took 62.5 minutes once the converter benches simulated the
+       drawn slices. With KLU in the sign-off configurations, ``ramp`` takes about 20 minutes a
+       corner and ``trim_mismatch`` about 11 minutes a sample under full load, and a clean-clone
+       CI run took 47 minutes

@@ -20,22 +20,22 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 25 December 2026 on commit e3f7535 (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 62.5 minutes on 8 cores, over the 60 minutes allowed.
+- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 73c45a6 (`signoff run` of `signoff/wispflash.toml` and of `signoff/wf_slice.toml`, last line SIGNOFF PASS for the slice). It took 47 minutes on 8 cores. The converter's run ended in SIGNOFF FAIL there, because its pump-phase fault left no value to judge, and that fault is now a listed miss (see `signoff/pending`); the figures below are unchanged by that.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | Wrong codes on a 160-sample ramp | 0 | not run | not run | 0 | 0 at every corner | — | CI, `ramp` | met |
 | Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | 58 in every sample | CI, `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 2 to 6 (worst 6 at ff_cold) | CI, `trim_mismatch` | missed, pending |
-| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | 1.891 ns (ss_cold), 1.795 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
-| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.892 ns (ss_cold), 1.797 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run | met |
-| Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.231 mV (ss_cold), 0.240 mV (ss_hot) | — | CI, `kickback` | met |
-| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.708 mW | — | — | CI, `ramp`, tt | missed, pending |
+| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 3, in 9 of 20 samples (worst 3 at ff_cold) | CI, `trim_mismatch` | missed, pending |
+| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
+| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.917 ns (ss_cold), 1.813 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run of the earlier trim weights | met |
+| Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.115 mV (ss_cold), 0.127 mV (ss_hot) | — | CI, `kickback` | met |
+| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.553 mW | — | — | CI, `ramp`, tt | missed, pending |
 | Unknown controller outputs after reset | 0 | 0 | — | — | — | — | CI, `ctrl_reset` (Icarus) | met |
-| Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.271 V (ff_cold) | — | CI, `stress` | missed, pending |
-| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.77 mV | 2.97 mV (ff_cold) | — | CI, `trim` | met |
-| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 16.8 mV | 15.2 mV (ff_cold) | — | CI, `trim` | missed, pending |
+| Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.287 V (ff_cold) | — | CI, `stress` | missed, pending |
+| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | met |
+| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV | 19.8 mV (ff_cold) | — | CI, `trim` | missed, pending |
 | Model against the slice at 5 mV and 50 mV; SNDR | 15%; 18.5 dB | — | — | — | — | — | not built | pending |
 | Controller bench, routed flow, slack | 0; 0; 0 ns | — | — | — | — | — | not built | pending |
 
@@ -47,8 +47,8 @@ Other results, each from the run named:
 |---|---|---|
 | Calibration minus conversion threshold, every slice, no mismatch | largest 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against a 0.3 mV share | `make cal_conv`, schematic per-tap netlists without wire loads |
 | Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign |
-| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.331 ns, 2.069 ns and 0.975 ns; stress 1.965 V, 2.097 V and 2.285 V; kickback not measured, because the runs passed their 10-minute limit | `make crossings`, extracted |
-| Area of the drawn slice cells | 5135 um2 (wf_slice7) to 5735 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
+| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.341 ns, 2.019 ns and 0.971 ns; stress 1.970 V, 1.933 V and 2.287 V; kickback 0.061 mV, 0.047 mV and 0.270 mV | `make crossings`, extracted, on the drawing of commit 73c45a6 |
+| Area of the drawn slice cells | 4584 um2 (wf_slice2, 3, 4 and 7) to 4727 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
 
 ![Drawn layout of wf_slice1](doc/wf_slice1_drawn_layout.png)
 
@@ -62,7 +62,7 @@ Each slice holds a calibration switch, a comparator and its trim array. The comp
 
 Each input of the pair carries a kick canceller, a copy of the input device with its source and drain on the inverted clock. As the cascodes open at the rising edge, the pair pushes charge out of its gates, and the canceller draws about the same charge back at the same moment. Without it, the seven slices kicking the shared VIN node behind the 50 ohm source moved every threshold in conversion by up to 8.5 mV from where calibration had put it.
 
-The trim array is a set of MOS capacitors on DP and DN, each grounded through a series nfet switch and shorted by a small pfet while it is out, so the control lines drive only gates. It has a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and the kick canceller's width are set for each tap (the table in `cells/wf_slices.py`), because the pair's overdrive, and with it the trim step and the kick, grow with the tap voltage. Each tap's slice is its own drawn cell.
+The trim array is a set of MOS capacitors on DP and DN, each grounded through a series nfet switch and shorted by a small pfet while it is out, so the control lines drive only gates. It has a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and the kick canceller's width are set for each tap (the table in `cells/wf_slices.py`), because the pair's overdrive, and with it the trim step and the kick, grow with the tap voltage. Each tap's slice is its own drawn cell. The weights of 4 and 8 have no base capacitor, so each whole capacitor carries 0.4 um of extra width and the weight of 4 is drawn at 4.3 units, which makes up the strap and junctions that their half capacitors leave on the other side.
 
 The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every comparator's input to its own tap for four cycles of settling, and then finds the sign and four magnitude bits of all seven codes at once by successive approximation. Each bit is decided by a majority of nine decisions. Trim codes and CAL_EN change on the falling edge, while the slices reset. The calibration registers sit behind a sky130_fd_sc_hd__dlclkp clock gate that closes when calibration is done, and only the THERM register keeps running.
 
@@ -99,7 +99,7 @@ Run the tests of the project's own code (measurement scripts, d_cosim loopback, 
 make test
 ```
 
-`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv` and `crossings` (the last three on `benches/studies.toml`).
+`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sign-off configurations run ngspice with KLU, which is what keeps the extracted converter benches inside the CI budget. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv` and `crossings` (the last three on `benches/studies.toml`).
 
 | Folder | Contents |
 |---|---|

@@ -252,3 +252,5 @@ Q and QB grew, because they now run from the pulldowns at the latch to the keepe
 **Clock-to-output at code 0 moves by about 130 ps for each fF of imbalance between DP and DN.** In the slice-alone bench on the extracted slice 1 at ss_cold, 0.3 fF more on DP gave 1.956 ns and 0.3 fF more on DN 2.040 ns, against 1.996 ns, and 0.5 fF more on XN took 41 ps off while 0.5 fF more on QN added 37 ps (scratch runs). Moving the LT pulldown to the upper row left DN 0.3 fF lighter than DP and gave 2.10 ns, and a BAAB cascode order made XN and DN the heavier ones and gave 2.10 ns (scratch runs of the slice configuration). Coupling to CLKC counts beyond its share of the total, because CLKC's edge kicks the nets it couples to. A CLKC jog from the middle of the cascodes made XP and XN equal (11.8 fF each) but put 0.88 fF of CLKC on XN against 0.53 fF on XP, and gave 2.04 ns (scratch run of the slice configuration). The case 5 mV below the tap is always the slow one, so a layout change has to hold DP and DN, XP and XN, and QP and QN, and their coupling to the clocks, within a few tenths of a femtofarad.
 
 **The release-width fault no longer fails clock-to-output.** With the release devices at 4 um in netlist and layout, slice_delay in the converter configuration gave 1.972 ns at ss_cold on the extracted slice 1, below the 2 ns limit, because DP and DN are lighter. With 6 um release devices the slice-alone bench gave 2.187 ns at ss_cold (scratch run).
+
+**The pump-phase fault left no value to judge.** With the pump plate drawn on CLKD (`slice_pump_phase`), slice 1 never decided at ss_cold or ss_hot, so `slice_delay` had no value, and the sign-off counts a run without a value as no catch (clean-clone CI run). The circuit fault that the row catches is `slice_pump_drive`, the pump inverter's nfet drawn at 1 um (the width of the CLKD nfet beside it) in place of 4 um, which gave 2.169 ns at ss_cold and 2.065 ns at ss_hot in scratch runs of `slice_delay`. The pump plate on CLKB was also tried, and gave 1.787 ns at ss_cold, faster than the design, because the pump then fires before the CLKD and CLKP delays. Both earlier faults stay in the configuration as listed misses.
