@@ -185,4 +185,4 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - closed. A clean-clone CI run took 62.5 minutes once the converter benches simulated the
        drawn slices. With KLU in the sign-off configurations, ``ramp`` takes about 20 minutes a
        corner and ``trim_mismatch`` about 11 minutes a sample under full load, and a clean-clone
-       CI run took 47 minutes
+       CI run took 47.4 minutes

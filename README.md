@@ -20,7 +20,7 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 73c45a6 (`signoff run` of `signoff/wispflash.toml` and of `signoff/wf_slice.toml`, last line SIGNOFF PASS for the slice). It took 47 minutes on 8 cores. The converter's run ended in SIGNOFF FAIL there, because its pump-phase fault left no value to judge, and that fault is now a listed miss (see `signoff/pending`); the figures below are unchanged by that.
+- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 5a896fb (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 47.4 minutes on 8 cores with an empty HOME. An earlier run on 73c45a6, with the same cells and benches, gave the same figures.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
