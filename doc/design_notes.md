@@ -143,7 +143,7 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 The seven slices add up to 1.44 mW. The clock buffer into its 350 fF load takes 256 uW (175 fF would take 142 uW), and the ladder 80 uW. The precharge term is the charge that DP and DN lose before VS cuts the pair off, about 2 C_D dV_D, so it follows everything on DP and DN, the trim capacitors included, and the VS reservoir that the charge budget sizes from it. The pump plate of tap 1 (reservoir 2.0) alone takes about 60 uW. About half of each latch current is the crowbar through the tail and the latch pfets into the release devices while DP and DN are still high.
 
-**Attempt 1 at power: the slice drawn compact (in the design).** The release devices and latch sit at the trim's exit, the clock chain over the cascodes, and the trim tiles are shorter (see Layout). CLKB fell from 30.9 fF to 19.2 fF, CLKC from 22.5 fF to 14.4 fF and DP and DN from 35.4 fF to 28.0 fF. `ramp` at tt on the extraction gave 1.551 mW (scratch run of `signoff sim`), with no wrong code and 58 calibration cycles, and clock-to-output rose from 1.891 ns to 1.921 ns at ss_cold. In the lumped estimate, halving every net's wiring, a reservoir of 1.2 at tap 1 and the clock inverters at 2 um gave 183 uW, 148 uW and 129 uW for slices 1, 4 and 7, which with the buffer and ladder still adds to about 1.25 mW.
+**Attempt 1 at power: the slice drawn compact (in the design).** The drawing and its extracted wiring are described under Layout. `ramp` at tt on the extraction gave 1.551 mW (scratch run of `signoff sim`), with no wrong code and 58 calibration cycles, and clock-to-output rose from 1.891 ns to 1.921 ns at ss_cold. In the lumped estimate, halving every net's wiring, a reservoir of 1.2 at tap 1 and the clock inverters at 2 um gave 183 uW, 148 uW and 129 uW for slices 1, 4 and 7, which with the buffer and ladder still adds to about 1.25 mW.
 
 **Attempt 2 at power: a latch tail that opens as DP or DN falls (scratch).** Two pfets with their gates on DP and DN, in parallel and in series with the clocked tail, keep the latch unsupplied until one of DP and DN has fallen by a threshold, which removes most of the crowbar. In the lumped estimate the latch current fell from 42 uW to 28 uW at tap 1 and from 51 uW to 24 uW at tap 4, but at ss_cold the latch never regenerated within the half period, because at 1.62 V the tail opens only once DP is near 1.1 V. With lvt pfets of 3 um by 0.35 um and a 3 um clocked tail it decided in 2.89 ns.
 
