@@ -24,12 +24,30 @@ loopback:
 	cd $(COSIM) && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/loopback.sp > loopback.log 2>&1; grep -E '^(wrong|bits_)' loopback.log
 	grep -q '^bits_walked = 53$$' $(COSIM)/loopback.log && grep -q '^wrong_bits = 0$$' $(COSIM)/loopback.log
 
-# Controller logic bench
+# Controller bench around the model
 ctrl_bench:
-	mkdir -p build/ctrl
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/ctrl/wf_ctrl_tb.vvp tb/wf_ctrl_tb.sv rtl/wf_ctrl.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n build/ctrl/wf_ctrl_tb.vvp > build/ctrl/wf_ctrl_tb.log; grep -E '^(case [0-9]+:|checks|failures|FAIL)' build/ctrl/wf_ctrl_tb.log
+	bash benches/ctrl_bench.sh
 	grep -q '^failures = 0$$' build/ctrl/wf_ctrl_tb.log
+
+# Model characterisation and agreement at one corner
+.PHONY: model ctrl_flow plots noise
+model:
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+# Stock OpenROAD flow of the controller
+ctrl_flow:
+	bash flow/ctrl_flow.sh
+
+# Datasheet plots from a sign-off run
+PLOT_RUN ?= build/signoff/wispflash
+PLOT_NAME ?= $(PLOT_RUN)
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --name "$(PLOT_NAME)" --out doc
+
+# Input-referred noise estimate of the schematic slice 1
+noise:
+	signoff sim $(STUDIES) noise --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/noise
 
 # Regenerate the trim_mismatch stimulus
 stimulus:

@@ -104,10 +104,14 @@ class Bisection:
             self.high += self.widening
 
 
-def bracket(code, found, tap):
-    """Search bracket for a code from the thresholds already found, in volts."""
+def bracket(code, found, tap, first_span=FIRST_SPAN, floor=1e-3, spread=0.5, first_spread=None):
+    """Search bracket for a code from the thresholds already found, in volts.
+
+    The half width is floor plus spread times the predicted distance; first_spread
+    takes the place of spread while only one code has been found.
+    """
     if not found:
-        return tap - FIRST_SPAN, tap + FIRST_SPAN
+        return tap - first_span, tap + first_span
     position = units(code)
     nearest = min(found, key=lambda other: abs(units(other) - position))
     if len(found) > 1:
@@ -117,7 +121,9 @@ def bracket(code, found, tap):
         slope = GUESS_STEP
     distance = position - units(nearest)
     centre = found[nearest] + distance * slope
-    half = 1e-3 + 0.5 * abs(distance * slope)
+    if first_spread is not None and len(found) == 1:
+        spread = first_spread
+    half = floor + spread * abs(distance * slope)
     return centre - half, centre + half
 
 
@@ -337,12 +343,16 @@ class Ngspice:
 class SliceSearch:
     """The code sequence of one slice, one bisection at a time."""
 
-    def __init__(self, number, tap, codes=CODES):
+    def __init__(self, number, tap, codes=CODES, bracket_of=bracket, resolution=RESOLUTION):
         self.number, self.tap, self.codes = number, tap, list(codes)
+        self.bracket_of, self.resolution = bracket_of, resolution
         self.found, self.relative = {}, {}
         self.tap_reading = tap
         self.index = 0
-        self.search = Bisection(*bracket(self.codes[0], self.found, tap))
+        self.search = self.start()
+
+    def start(self):
+        return Bisection(*self.bracket_of(self.code, self.found, self.tap), resolution=self.resolution)
 
     @property
     def active(self):
@@ -361,7 +371,7 @@ class SliceSearch:
             self.relative[self.code] = self.search.threshold - tap_reading
             self.index += 1
             if self.active:
-                self.search = Bisection(*bracket(self.code, self.found, self.tap))
+                self.search = self.start()
 
     def thresholds(self):
         return dict(self.relative)

@@ -8,5 +8,6 @@
 xcalsw VDD VSS VIN TAP CAL_EN INP wf_calsw
 xcomp VDD VSS INP TAP CLKC DP DN OUT wf_comparator reservoir={reservoir} kick={kick}
 xtrim VDD VSS DP DN CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 wf_trim unit={unit} load={load}
-ctap TAP VSS 1f
+ctap TAP VSS 28f
+cclkc CLKC VSS 14f
 .ends wf_slice

@@ -21,11 +21,11 @@ xcp_p CP PP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xcp_n CP PP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
 xcn_p CN PN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
 xcn_n CN PN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
-cbb BB VSS 1f
-ccp CP VSS 1f
-ccn CN VSS 1f
-cpp PP VSS 0.3f
-cpn PN VSS 0.3f
+cbb BB VSS 30f
+ccp CP VSS 18f
+ccn CN VSS 18f
+cpp PP VSS 10f
+cpn PN VSS 10f
 
 .ends wf_trim_decode
 
@@ -66,6 +66,12 @@ xsdn_l GDNL CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_l GDNL CP DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+cgdph GDPH VSS 1.5f
+cgdpm GDPM VSS 1.5f
+cgdpl GDPL VSS 1.5f
+cgdnh GDNH VSS 1.5f
+cgdnm GDNM VSS 1.5f
+cgdnl GDNL VSS 1.5f
 
 .ends wf_trim_weight
 
@@ -95,6 +101,10 @@ xsdn_h GDNH CN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 a
 xsdn_m GDNM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
 xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+cgdph GDPH VSS 1.7f
+cgdpm GDPM VSS 1.6f
+cgdnh GDNH VSS 1.7f
+cgdnm GDNM VSS 1.6f
 
 .ends wf_trim_large
 
@@ -105,8 +115,8 @@ xsb_p SB TRIM_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xsb_n SB TRIM_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xrun_p RUN CAL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xrun_n RUN CAL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
-csb SB VSS 0.5f
-crun RUN VSS 0.5f
+csb SB VSS 35f
+crun RUN VSS 28f
 
 * Place the binary weights
 * The weight of 4 is drawn at 4.3, because on the extraction it came out 7%

@@ -43,11 +43,12 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - high
      - A half-weight unit on the correction side after calibration centres the residual
        within half a step. The ±4 mV row has an error budget with 1 mV of margin.
-     - logic bench with offsets at 0.1, 0.49, 0.51 and 0.9 of a step, both signs;
-       ``trim_mismatch`` decisions at ±1 to ±4 mV
-     - open, listed. The half unit is built and the logic bench passes, but ``trim_mismatch``
-       has 4 to 6 wrong decisions in every sample, because kickback on the VIN node behind
-       the 50 ohm source moves the thresholds after calibration
+     - ``ctrl_bench`` around the real-number model with offsets at 0.1, 0.49, 0.51 and 0.9
+       of a step, both signs, and at the ends of the range; ``trim_mismatch`` decisions at
+       ±1 to ±4 mV
+     - open, listed. The half unit is built and ``ctrl_bench`` gives no failure on the
+       nominal model, but ``trim_mismatch`` has 0 to 3 wrong decisions in 9 of 20 samples,
+       because the thresholds move between calibration and conversion
    * - R4
      - tt and ss_hot, taps 4 and 5. Seven slices kick in phase, and the ladder's slowest mode
        (6.57 R C) leaves about four times the error of one slice, which calibration cannot see.
@@ -72,7 +73,9 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - Calibration registers behind a sky130_fd_sc_hd__dlclkp clock gate that closes at done.
      - flow power after done, logic bench check that no calibration register changes after
        done
-     - gate built; flow not built yet, listed
+     - gate built, and ``ctrl_bench`` sees no register change after done. ``ctrl_flow`` gives
+       0.194 mW after done against the 100 uW budget (THERM and its fan-out), so the power
+       goal is missed and listed
    * - R7
      - ff, 0 C, 1.98 V. Comparator outputs reset about 0.2 ns after the falling edge while a
        routed clock tree reaches the capture flip-flops 0.2 to 0.3 ns after it.
@@ -80,8 +83,8 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - A set-reset output latch in the slice holds each decision for the cycle, and the
        controller captures at the next rising edge.
      - ``ramp`` at ff_cold, flow hold slack
-     - latch built, and ``ramp`` at ff_cold has no wrong code. The flow is not built yet,
-       listed
+     - latch built, and ``ramp`` at ff_cold has no wrong code. ``ctrl_flow`` meets hold
+       (0.21 ns) with the cmp input delays from the slices
    * - R8
      - ss, 0 C, tap 1. One-sided trim loading at codes ±15 makes the loaded side fall 19 to
        25% less, so it may never release the latch.

@@ -36,7 +36,7 @@ module wf_ctrl (
   // The gate closes once done is set, so every register on gated_clk holds
   // its value from then on. Reset clears done asynchronously, which opens
   // the gate again before the synchroniser has to run.
-  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+  sky130_fd_sc_hd__dlclkp_4 clock_gate (
     .CLK  (clk),
     .GATE (~done),
     .GCLK (gated_clk)

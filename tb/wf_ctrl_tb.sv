@@ -5,35 +5,68 @@
 module wf_ctrl_tb;
 
   localparam real Period = 5.0;
-  localparam real ClockToOutput = 0.3;
+  localparam real MaskDelay = 0.3;
   localparam int Slices = 7;
   localparam int CycleLimit = 64;
   localparam int Cases = 6;
   localparam int SettleCycles = 4;
+  localparam real SupplyV = 1.8;
+  localparam real ReferenceHighV = 1.3;
+  localparam real ReferenceLowV = 0.5;
+  localparam real SweepStepV = 0.0137;
+  localparam real ThermMarginV = 0.010;
+  localparam real Tolerance = 1.0e-9;
 
   logic        clk = 1'b0;
   logic        rst_n;
-  logic [6:0]  cmp = '0;
+  logic [6:0]  out;
+  logic [6:0]  cmp;
   logic [6:0]  therm;
   logic        cal_en;
   logic [6:0]  trim_s;
   logic [27:0] trim_m;
   logic        done;
 
-  // Comparator state, in trim steps
-  real    offset [Slices];
-  real    level [Slices];
+  real vdd = SupplyV;
+  real vss = 0.0;
+  real vin = 0.9;
+  real vrefp = ReferenceHighV;
+  real vrefn = ReferenceLowV;
+
+  // Offsets in steps and in mV, upsets and the decision count
+  real    offset_steps [Slices];
+  real    offset_mv [Slices];
   bit     upset [Slices];
   integer decisions [Slices];
-  logic [6:0] expected_therm;
+  logic [6:0] invert = '0;
+  logic       settling = 1'b0;
+  bit         sweep = 1'b1;
+  real        sweep_direction = 1.0;
+  real        vin_last_edge = 0.0;
+  real        vin_previous_edge = 0.0;
 
-  integer failures = 0;
-  integer checks = 0;
+  integer  failures = 0;
+  integer  checks = 0;
+  integer  cal_en_rises = 0;
+  integer  levels = 0;
   realtime last_fall = 0.0;
   realtime cal_en_rise = 0.0;
-  bit     watch_edges = 1'b0;
-  bit     frozen = 1'b0;
+  bit      watch_edges = 1'b0;
+  bit      frozen = 1'b0;
   logic [38:0] frozen_state;
+
+  wf_analog_model analog (
+    .VDD    (vdd),
+    .VSS    (vss),
+    .VIN    (vin),
+    .VREFP  (vrefp),
+    .VREFN  (vrefn),
+    .CLK    (clk),
+    .CAL_EN (cal_en),
+    .TRIM_S (trim_s),
+    .TRIM_M (trim_m),
+    .OUT    (out)
+  );
 
   wf_ctrl dut (
     .clk    (clk),
@@ -50,55 +83,106 @@ module wf_ctrl_tb;
 
   always @(negedge clk) last_fall = $realtime;
 
-  always @(posedge cal_en) cal_en_rise = $realtime;
-
-  // Model the slices
-  // A slice decides at the rising edge with the code and CAL_EN it sees
-  // then, and holds the decision for the whole cycle. Its decision is
-  // unknown until the tap has settled for four cycles after CAL_EN rises,
-  // so a vote taken too early turns the codes unknown. An upset slice
-  // inverts four decisions in every nine, which a majority of 9 must
-  // outvote.
-  always @(posedge clk) begin
-    logic [6:0] next;
-    for (int k = 0; k < Slices; k++) begin
-      real threshold;
-      real input_level;
-      threshold = offset[k] + shift(k);
-      input_level = cal_en ? 0.0 : level[k];
-      next[k] = input_level > threshold;
-      if (cal_en && $realtime - cal_en_rise < SettleCycles * Period)
-        next[k] = 1'bx;
-      if (upset[k] && decisions[k] % 9 < 8 && decisions[k] % 9 % 2 == 0)
-        next[k] = ~next[k];
-      decisions[k] = decisions[k] + 1;
-    end
-    cmp <= #(ClockToOutput) next;
+  always @(posedge cal_en) begin
+    cal_en_rise = $realtime;
+    cal_en_rises = cal_en_rises + 1;
   end
 
-  function automatic real shift(input int k);
-    real magnitude;
-    magnitude = trim_m[4 * k +: 4];
-    if (!cal_en)
-      magnitude = magnitude + 0.5;
-    return trim_s[k] ? magnitude : -magnitude;
-  endfunction
-
-  // Reference search result
-  function automatic int expected_sign(input real value);
-    return value < 0.0;
-  endfunction
-
-  function automatic int expected_magnitude(input real value);
-    int m;
-    if (value >= 0.0) begin
-      m = $floor(value);
-    end else begin
-      m = $ceil(-value) - 1;
+  // Pass decisions to the controller
+  // The model's taps settle at once, so the decisions of the first four
+  // edges after CAL_EN rises are made unknown here, and a vote taken that
+  // early turns the codes unknown. An upset slice has four decisions in
+  // every nine of calibration inverted, which a majority of 9 must outvote.
+  // Both masks change before the model's earliest output and after the
+  // controller's capture.
+  always @(posedge clk) begin
+    logic [6:0] next_invert;
+    for (int k = 0; k < Slices; k++) begin
+      next_invert[k] = upset[k] && cal_en === 1'b1 && decisions[k] % 9 < 8 && decisions[k] % 9 % 2 == 0;
+      decisions[k] = decisions[k] + 1;
     end
-    if (m > 15) m = 15;
-    return m;
+    invert <= #(MaskDelay) next_invert;
+    settling <= #(MaskDelay) cal_en === 1'b1 && $realtime - cal_en_rise < SettleCycles * Period;
+  end
+
+  assign cmp = settling ? 7'bx : out ^ invert;
+
+  always @(posedge clk) begin
+    vin_previous_edge = vin_last_edge;
+    vin_last_edge = vin;
+  end
+
+  // Sweep VIN between the checks
+  always @(negedge clk) begin
+    if (sweep) begin
+      if (vin > ReferenceHighV + 0.05) sweep_direction = -1.0;
+      if (vin < ReferenceLowV - 0.05) sweep_direction = 1.0;
+      vin = vin + sweep_direction * SweepStepV;
+    end
+  end
+
+  // Trim levels from the model
+  // A code's level is its threshold shift in calibration, without the half
+  // unit. An offset of n + f steps lies the fraction f of the way from code
+  // n to code n + 1 on the side that the search will take, and beyond code
+  // 15 the last step is extended. The weights need not be binary.
+  function automatic real code_level_mv(input int k, input logic sign, input int magnitude);
+    real shift;
+    shift = analog.trim_shift_mv(k + 1, sign, magnitude[3:0], 1'b1);
+    return shift < 0.0 ? -shift : shift;
   endfunction
+
+  function automatic real steps_to_mv(input int k, input real steps);
+    logic sign;
+    real  size;
+    int   whole;
+    sign = steps < 0.0;
+    size = sign ? -steps : steps;
+    whole = int'($floor(size));
+    if (whole > 14) whole = 14;
+    size = code_level_mv(k, sign, whole)
+           + (size - whole) * (code_level_mv(k, sign, whole + 1) - code_level_mv(k, sign, whole));
+    return sign ? -size : size;
+  endfunction
+
+  // Local step at a result
+  // The step that a residual is held to is the gap between the code found
+  // and the next code out, where the offset lies (codes 14 and 15 at the
+  // end of the range).
+  function automatic real local_step_mv(input int k, input logic sign, input int magnitude);
+    int low;
+    low = magnitude > 14 ? 14 : magnitude;
+    return code_level_mv(k, sign, low + 1) - code_level_mv(k, sign, low);
+  endfunction
+
+  // Smallest overdrive the model resolves in a half period
+  function automatic real resolvable_mv(input int k);
+    real rise, fall;
+    rise = analog.rise_c_mv[k + 1] / ($exp((Period / 2 - analog.rise_a_ns[k + 1]) / analog.rise_b_ns[k + 1]) - 1.0);
+    fall = analog.fall_c_mv[k + 1] / ($exp((Period / 2 - analog.fall_a_ns[k + 1]) / analog.fall_b_ns[k + 1]) - 1.0);
+    return rise > fall ? rise : fall;
+  endfunction
+
+  // Reference search
+  // The same successive approximation on the model's calibration threshold,
+  // written apart from the controller. A trial within twice the resolvable
+  // overdrive may go either way, so such a result is marked as a tie.
+  task automatic reference_code(input int k, input real offset, output logic sign,
+                                output logic [3:0] magnitude, output bit tie);
+    real level;
+    real limit;
+    logic [3:0] trial;
+    limit = 2.0 * resolvable_mv(k);
+    sign = offset < 0.0;
+    tie = (offset < 0.0 ? -offset : offset) < limit;
+    magnitude = '0;
+    for (int b = 3; b >= 0; b--) begin
+      trial = magnitude | (4'b1 << b);
+      level = offset + analog.trim_shift_mv(k + 1, sign, trial, 1'b1);
+      if ((level < 0.0) == sign) magnitude = trial;
+      if ((level < 0.0 ? -level : level) < limit) tie = 1'b1;
+    end
+  endtask
 
   task automatic fail(input string what);
     failures = failures + 1;
@@ -155,6 +239,8 @@ module wf_ctrl_tb;
   end
 
   // Set one calibration case
+  // Offsets are the calibration threshold minus the tap, so the mismatch
+  // set in the model makes up for its own offset and calibration shift.
   task automatic load_case(input int index);
     real values [Slices];
     bit  upsets [Slices];
@@ -185,22 +271,125 @@ module wf_ctrl_tb;
       end
     endcase
     for (int k = 0; k < Slices; k++) begin
-      offset[k] = values[k];
+      offset_steps[k] = values[k];
+      offset_mv[k] = steps_to_mv(k, values[k]);
+      analog.extra_offset_mv[k + 1] = offset_mv[k] - analog.offset_mv[k + 1] - analog.cal_shift_mv[k + 1];
       upset[k] = upsets[k];
       decisions[k] = k;
-      level[k] = (k % 2 == 0) ? 5.0 : -5.0;
     end
   endtask
 
+  // Check the codes and residuals
+  // The residual is the conversion threshold minus the tap, read from the
+  // model, with the calibration shift added back, because the search sees
+  // only the calibration threshold. It must lie within half the local step.
+  task automatic check_codes(input int index);
+    logic       sign;
+    logic [3:0] magnitude;
+    bit         tie;
+    logic       code_s;
+    logic [3:0] code_m;
+    real        residual, step;
+    string      note;
+
+    for (int k = 0; k < Slices; k++) begin
+      code_s = trim_s[k];
+      code_m = trim_m[4 * k +: 4];
+      reference_code(k, offset_mv[k], sign, magnitude, tie);
+      residual = analog.threshold_mv[k + 1] + analog.cal_shift_mv[k + 1];
+      step = local_step_mv(k, code_s, int'(code_m));
+      note = tie ? ", either code" : "";
+      $display("case %0d slice %0d: offset %0.3f steps %0.3f mV, code %0d/%0d, residual %0.3f mV, step %0.3f mV%s",
+               index, k + 1, offset_steps[k], offset_mv[k], code_s, code_m, residual, step, note);
+      if (!tie)
+        check(code_s == sign && code_m == magnitude,
+              $sformatf("slice %0d code %0d/%0d, expected %0d/%0d", k + 1, code_s, code_m, sign, magnitude));
+      if (offset_steps[k] <= 15.5 && offset_steps[k] >= -15.5)
+        check(residual <= step / 2 + Tolerance && residual >= -step / 2 - Tolerance,
+              $sformatf("slice %0d residual %0.3f mV beyond half a step of %0.3f mV", k + 1, residual, step));
+    end
+  endtask
+
+  // Find the code a level should give
+  task automatic expected_code(input real level, output logic [6:0] expected, output real nearest);
+    real distance;
+    nearest = 1.0;
+    for (int k = 0; k < Slices; k++) begin
+      distance = level - analog.threshold_v(k + 1);
+      expected[k] = distance > 0.0;
+      if (distance < 0.0) distance = -distance;
+      if (distance < nearest) nearest = distance;
+    end
+  endtask
+
+  // Check the first code after done
+  // The edge before done decides with CAL_EN low, so THERM is valid at the
+  // first rising edge after done. A sweep level within the margin of a
+  // threshold is left out and logged.
+  task automatic check_first_code(input int index);
+    logic [6:0] expected;
+    real        nearest;
+    expected_code(vin_previous_edge, expected, nearest);
+    if (nearest < ThermMarginV - Tolerance) begin
+      $display("case %0d: first code after done not checked, VIN %0.4f V is %0.2f mV from a threshold",
+               index, vin_previous_edge, nearest * 1.0e3);
+      return;
+    end
+    check(therm === expected,
+          $sformatf("first therm after done %b at VIN %0.4f V, expected %b", therm, vin_previous_edge, expected));
+  endtask
+
+  // Check THERM against VIN
+  // VIN is set at a falling edge, decided at the next rising edge and
+  // registered one edge later.
+  task automatic convert_level(input real level);
+    logic [6:0] expected;
+    real        nearest;
+    expected_code(level, expected, nearest);
+    if (nearest < ThermMarginV - Tolerance) return;
+    levels = levels + 1;
+    @(negedge clk);
+    vin = level;
+    repeat (2) @(posedge clk);
+    #0.1;
+    check(therm === expected,
+          $sformatf("therm %b at VIN %0.4f V, expected %b", therm, level, expected));
+  endtask
+
+  task automatic convert_after_done(input int index);
+    real threshold;
+    int  first_level;
+    first_level = levels;
+    sweep = 1'b0;
+    for (int k = 0; k < Slices; k++) begin
+      threshold = analog.threshold_v(k + 1);
+      convert_level(threshold + ThermMarginV);
+      convert_level(threshold - ThermMarginV);
+    end
+    for (int k = Slices - 1; k >= 0; k--) begin
+      threshold = analog.threshold_v(k + 1);
+      convert_level(threshold - 3.0 * ThermMarginV);
+      convert_level(threshold + 3.0 * ThermMarginV);
+    end
+    convert_level(ReferenceLowV);
+    convert_level(ReferenceHighV);
+    $display("case %0d: %0d THERM levels converted", index, levels - first_level);
+    sweep = 1'b1;
+  endtask
+
   // Run one calibration from reset
+  // Every case after the first asserts reset during conversion, while VIN
+  // moves and with new offsets.
   task automatic run_case(input int index);
-    int cycles;
-    int code_s, code_m;
-    real residual;
+    int  cycles;
+    int  rises;
+    real charge;
+    real start;
 
     load_case(index);
     $display("case %0d: offsets %0.2f %0.2f %0.2f %0.2f %0.2f %0.2f %0.2f steps", index,
-             offset[0], offset[1], offset[2], offset[3], offset[4], offset[5], offset[6]);
+             offset_steps[0], offset_steps[1], offset_steps[2], offset_steps[3], offset_steps[4],
+             offset_steps[5], offset_steps[6]);
 
     // Assert reset away from both edges
     @(posedge clk);
@@ -213,6 +402,7 @@ module wf_ctrl_tb;
     repeat (3) @(posedge clk);
     #1.3;
     rst_n = 1'b1;
+    rises = cal_en_rises;
 
     // Count cycles to done
     cycles = 0;
@@ -221,41 +411,28 @@ module wf_ctrl_tb;
       cycles = cycles + 1;
       if (done === 1'b1) break;
     end
+    #0.1;
     $display("case %0d: done after %0d cycles", index, cycles);
     check(done === 1'b1 && cycles <= CycleLimit,
           $sformatf("done after %0d cycles, limit %0d", cycles, CycleLimit));
     check(cal_en === 1'b0, "cal_en still high at done");
+    check(cal_en_rises == rises + 1,
+          $sformatf("cal_en rose %0d times during calibration", cal_en_rises - rises));
 
-    // Compare codes with the reference
-    for (int k = 0; k < Slices; k++) begin
-      code_s = trim_s[k];
-      code_m = trim_m[4 * k +: 4];
-      residual = offset[k] + (code_s ? code_m + 0.5 : -(code_m + 0.5));
-      $display("case %0d slice %0d: offset %0.3f sign %0d magnitude %0d residual %0.3f", index,
-               k + 1, offset[k], code_s, code_m, residual);
-      check(code_s == expected_sign(offset[k]) && code_m == expected_magnitude(offset[k]),
-            $sformatf("slice %0d code %0d/%0d, expected %0d/%0d", k + 1, code_s, code_m,
-                      expected_sign(offset[k]), expected_magnitude(offset[k])));
-      if (offset[k] <= 15.5 && offset[k] >= -15.5)
-        check(residual <= 0.5 && residual >= -0.5,
-              $sformatf("slice %0d residual %0.3f beyond half a step", k + 1, residual));
-    end
+    // Compare codes and residuals
+    check_first_code(index);
+    check_codes(index);
 
     // Convert after done and hold the calibration
     frozen_state = calibration_state();
     frozen = 1'b1;
-    for (int n = 0; n < 40; n++) begin
-      @(negedge clk);
-      for (int k = 0; k < Slices; k++) begin
-        upset[k] = 1'b0;
-        level[k] = ((n + k) % 3 == 0) ? 1.0 : -1.0;
-        expected_therm[k] = level[k] > 0.0;
-      end
-      repeat (2) @(posedge clk);
-      #0.1;
-      check(therm === expected_therm,
-            $sformatf("therm %b after done, expected %b", therm, expected_therm));
-    end
+    charge = analog.supply_charge_fc;
+    start = $realtime;
+    convert_after_done(index);
+    if (index == 0)
+      $display("case 0: model supply power %0.3f mW in conversion",
+               analog.average_power_mw(analog.supply_charge_fc - charge, $realtime - start));
+    repeat (5) @(posedge clk);
   endtask
 
   // Reset during calibration
@@ -281,8 +458,7 @@ module wf_ctrl_tb;
   initial begin
     #0.2 rst_n = 1'b0;
     for (int k = 0; k < Slices; k++) begin
-      offset[k] = 0.0;
-      level[k] = 0.0;
+      offset_steps[k] = 0.0;
       upset[k] = 1'b0;
       decisions[k] = 0;
     end

@@ -13,6 +13,8 @@ KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 RTL = ROOT / "rtl" / "wf_ctrl.sv"
 SHELL = ROOT / "rtl" / "wf_ctrl_cosim.sv"
 BENCH = ROOT / "tb" / "wf_ctrl_tb.sv"
+MODEL = ROOT / "model" / "wispflash_model.sv"
+PARAMS = ROOT / "tests" / "cases" / "model_params_nominal.txt"
 INTERFACE_DECK = ROOT / "tests" / "cases" / "ctrl_io.sp"
 CYCLE_LIMIT = 64
 CASES = 6
@@ -28,20 +30,32 @@ MUTANTS = {
     "eight_votes": ("Votes = 4'd9", "Votes = 4'd8"),
     "short_settling": ("LastSettleSlot = 4'd3", "LastSettleSlot = 4'd2"),
     "calibration_switch_never_set": ("cal_en <= 1'b1;", "cal_en <= 1'b0;"),
+    "sign_vote_inverted": ("trim_s[k] <= majority(votes[k], therm[k]);",
+                           "trim_s[k] <= ~majority(votes[k], therm[k]);"),
+    "last_bit_skipped": ("LastBit = 3'd4", "LastBit = 3'd3"),
+    "therm_on_gated_clock": ("always_ff @(posedge clk or negedge reset_n)",
+                             "always_ff @(posedge gated_clk or negedge reset_n)"),
+    "therm_bits_reversed": ("else          therm <= cmp;",
+                            "else          therm <= {cmp[0], cmp[1], cmp[2], cmp[3], cmp[4], cmp[5], cmp[6]};"),
+    "done_with_last_bit": ("              cal_en <= 1'b0;\n              state  <= Release;",
+                           "              cal_en <= 1'b0;\n              done   <= 1'b1;\n"
+                           "              state  <= Release;"),
+    "cal_en_kept_after_search": ("              cal_en <= 1'b0;\n              state  <= Release;",
+                                 "              state  <= Release;"),
 }
 
 
 def run_bench(rtl, workdir):
     """Compile and run the logic bench in Icarus; return (failures, checks, log)."""
     image = workdir / "wf_ctrl_tb.vvp"
-    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(image),
-                       str(BENCH), str(rtl), str(KIT_VERILOG / "primitives.v"),
-                       str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "wf_ctrl_tb",
+                       "-o", str(image), str(BENCH), str(MODEL), str(rtl),
+                       str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
     print("running", " ".join(compile_command))
     built = subprocess.run(compile_command, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=workdir, capture_output=True,
-                         text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(image), f"+wf_model_params={PARAMS}"], cwd=workdir,
+                         capture_output=True, text=True, timeout=300)
     log = run.stdout + run.stderr
     failures = re.search(r"^failures = (\d+)", log, re.M)
     checks = re.search(r"^checks = (\d+)", log, re.M)
@@ -134,3 +148,63 @@ def test_interface(cosim_library, tmp_path):
         got = tuple(int(float(x)) for x in figures[f"slice{k}"].split())
         print(f"slice {k}: offset {offset} code and therm {got}, expected {expected}")
         assert got == expected
+
+
+def run_script(work, **environment):
+    env = {name: value for name, value in os.environ.items() if name != "WF_MODEL_PARAMS"}
+    env.update(SIGNOFF_DIR=str(work), **environment)
+    print("running benches/ctrl_bench.sh in", work)
+    return subprocess.run(["bash", str(ROOT / "benches" / "ctrl_bench.sh")], env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_bench_script_prints_figures(tmp_path):
+    result = run_script(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "failures = 0" in lines
+    assert any(re.fullmatch(r"checks = \d+", line) for line in lines)
+
+
+def test_bench_script_fails_without_parameters(tmp_path):
+    result = run_script(tmp_path, WF_MODEL_PARAMS=str(tmp_path / "nothing.txt"))
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert not any(line.startswith("failures = ") for line in result.stdout.splitlines())
+
+
+def test_bench_script_reads_other_parameters(tmp_path):
+    """A half unit of a whole step on comparator 5 moves its residuals, and the bench counts them."""
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        if line.split() == ["half_mv", "5", "1.2"]:
+            line = "half_mv 5 2.4"
+        lines.append(line)
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    result = run_script(tmp_path / "work", WF_MODEL_PARAMS=str(params))
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    failures = [int(line.split()[-1]) for line in result.stdout.splitlines()
+                if line.startswith("failures = ")]
+    assert failures and failures[0] > 0
+    assert any("slice 5 residual" in line for line in result.stdout.splitlines())
+
+
+def test_bench_script_follows_other_weights(tmp_path):
+    """Every weight and half unit 7% larger, and offsets and tap errors added: the step is the model's own."""
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].startswith(("up_w", "down_w", "half_mv")):
+            line = f"{fields[0]} {fields[1]} {1.07 * float(fields[2]):.4f}"
+        elif len(fields) == 3 and fields[0] in ("offset_mv", "tap_error_mv"):
+            line = f"{fields[0]} {fields[1]} {int(fields[1]) - 4.5}"
+        lines.append(line)
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    result = run_script(tmp_path / "work", WF_MODEL_PARAMS=str(params))
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "failures = 0" in result.stdout.splitlines()

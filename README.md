@@ -36,10 +36,17 @@ Runs named in the table:
 | Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.287 V (ff_cold) | — | CI, `stress` | missed, pending |
 | Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | met |
 | Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV | 19.8 mV (ff_cold) | — | CI, `trim` | missed, pending |
-| Model against the slice at 5 mV and 50 mV; SNDR | 15%; 18.5 dB | — | — | — | — | — | not built | pending |
-| Controller bench, routed flow, slack | 0; 0; 0 ns | — | — | — | — | — | not built | pending |
+| Model clock-to-output against the schematic slices at 5 mV | within 15% | 1.04% | 4.94% (ff_cold) | — | — | — | model bench, see below | met |
+| Model clock-to-output against the schematic slices at 50 mV | within 15% | 1.01% | 2.09% (ss_cold) | — | — | — | model bench | met |
+| SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at tt (19.60 dB at ff_cold), offsets of 5 mV rms calibrated | model bench | met |
+| Controller bench around the model | 0 failures | 0 (2708 checks) | — | — | — | — | `ctrl_bench`, nominal model | met |
+| Controller routed in the stock flow | 0 violations | — | — | — | — | — | `ctrl_flow` | met |
+| Controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | — | — | — | — | — | `ctrl_flow` | met: setup 0.132 ns, hold 0.213 ns |
+| Supply power with the controller after calibration (project goal) | at most 1.2 mW | — | — | 1.553 mW + 0.194 mW | — | — | CI `ramp`, `ctrl_flow` | missed, pending |
 
-The last two rows of the specification come with the real-number model and the controller's flow, which are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
+The model figures come from scratch `signoff sim` runs of the `model` bench at each corner on 26 December 2026, with the schematic slices and the cells of this commit, and the controller figures from scratch runs of `ctrl_bench` and `ctrl_flow`. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
+
+The datasheet, `doc/datasheet.md`, is the user guide: ports, timing, calibration, the real-number model, the noise estimate and the main curves.
 
 Other results, each from the run named:
 
@@ -99,15 +106,19 @@ Run the tests of the project's own code (measurement scripts, d_cosim loopback, 
 make test
 ```
 
-`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sign-off configurations run ngspice with KLU, which is what keeps the extracted converter benches inside the CI budget. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv` and `crossings` (the last three on `benches/studies.toml`).
+`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sign-off configurations run ngspice with KLU, which is what keeps the extracted converter benches inside the CI budget. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv`, `crossings` and `noise` (the last four on `benches/studies.toml`).
+
+The model bench characterises the seven schematic slices at one corner and runs the model against them (`make model`, tt). `make ctrl_bench` runs the controller bench around the model in Icarus, and `make ctrl_flow` takes the controller through the stock OpenROAD flow and prints its violations, slack and power after calibration. `make plots` installs matplotlib and draws the datasheet's curves from a sign-off run (`PLOT_RUN`, named in the captions by `PLOT_NAME`).
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a file, hand-written, and the generator of the per-tap slice netlists |
 | `layout/` | The klayout.db script of the slice cells and its picture |
 | `rtl/` | The controller and its d_cosim shell |
+| `model/` | The real-number SystemVerilog model of the macro |
+| `flow/` | The controller's stock OpenROAD flow: its configuration, SDC and one short script |
 | `benches/` | ngspice decks, command benches and their measurement scripts |
-| `tb/` | SystemVerilog bench of the controller |
+| `tb/` | SystemVerilog benches of the controller and the model |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Tests of the project's own code, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Design review table, design notes and the layout picture |
+| `doc/` | Datasheet, design review table, design notes, the plots' script and the PNGs it draws |

@@ -115,6 +115,20 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **Verilator rejected the kit's Verilog.** `UNIT_DELAY` was undefined, so the build defines it empty.
 
+**The stock flow's half adders sat on the half-cycle path from THERM to the trim registers.** The flow's adder map built each vote count and its compare from four half adders, and THERM to trim_m missed by 2.0 ns at the slow corner. With adders left to ABC (`ADDER_MAP_FILE` empty in `flow/config.mk`) the path improved to -1.08 ns.
+
+**Clock tree latency balancing delayed THERM by the clock gate's latency.** Three delay buffers put THERM's clock at 1.85 ns at the slow corner, to match the 1.59 ns of the calibration registers behind the clock gate, and the THERM outputs missed by 0.93 ns. The tree is built with `-no_insertion_delay`, which leaves THERM's clock at about 0.9 ns. Every internal path and the THERM outputs then meet.
+
+**clkbuf_16 cells in the ungated tree took about 138 uW.** The tree is limited to clkbuf_4 and clkbuf_8, which brought the controller's power after calibration from 0.511 mW to 0.385 mW (`ctrl_flow`, tt, from the routed netlist with the activity of a gate-level simulation after done).
+
+**Trim and CAL_EN missed setup at ss (slack -0.73 ns).** These outputs change on the falling edge of the gated clock and must reach the slices 0.5 ns before the next rising edge, but they arrived 2.69 ns after the falling edge. The clock passed a root and a leaf buffer on clk, the dlclkp_1 gate and a root and a leaf buffer on the gated clock, 1.6 ns at ss, and the tree builder added dummy loads. The half-cycle path from THERM into the calibration registers and the path from those registers to the slices share one cycle less THERM's clock latency, so the gated clock's latency only moves slack between them. Now only the gated clock has a tree, without dummy loads and with clkbuf_8 leaves, and the clk port drives THERM and the gate directly. The tree's root buffer behind the gate is removed and the gate is a dlclkp_4. The outputs are not buffered, and the vote logic sits behind a buffer on the trim_s lines. THERM's clock latency fell from 0.75 ns to 0.11 ns and the gated falling edge from 1.6 ns to 0.97 ns at ss. Setup slack is 0.13 ns on the THERM path and 0.16 ns on the outputs, which is thin: scratch variants of the tree gave -0.13 ns to +0.14 ns. Counting the votes on the rising edge from cmp would leave only the majority compare on the half cycle, and is the change to make if the margin is lost.
+
+**CAL_DONE was timed against half a cycle (slack -2.7 ns at ss).** The first constraints gave CAL_DONE a 2.5 ns output delay from the rising edge, although it is launched on the falling edge and the architecture sets no such budget. CAL_DONE is a flag that rises once, so the chip reads it through a two-stage synchroniser, and the constraints now bound it to one period. It changes 0.5 ns to 1.8 ns after the falling edge.
+
+**The controller took 0.385 mW after calibration, against a budget of 100 uW.** In the first cut of the flow, the THERM flip-flops took 96 uW, because they toggle every cycle on a full-scale input, the ungated clock tree 84 uW and the clock gate 5 uW. The buffers on THERM's routes to the ports and into the vote logic took 125 uW, because the vote logic still reads THERM after done and its fan-out keeps switching. The plan's finding on the controller's clock power counted the clock alone. Without a tree on the ungated clock and without output buffers, the controller now takes 0.194 mW (clock 5 uW, flip-flops 92 uW, logic 97 uW). Holding the vote logic's inputs after done would remove most of the rest. It is not done, and the power goal stays missed.
+
+**A residual beyond half a step with the characterised weights.** With the weights that the `model` bench finds on the schematic slices at tt, the controller bench reports 4 of 42 residuals beyond half of the local step (for example 0.93 mV against half of 1.84 mV, and 0.86 mV against half of 1.55 mV; scratch run with that run's `model.params`). The search is exact, and the cause is the trim: the half unit is fixed at about half of the weight of 1, while the steps between some codes are larger or smaller than that weight, so the centring leaves the residual off centre by up to 0.15 mV. The controller bench runs on the hand-written nominal set (binary weights), which checks the controller, and it gives no failure there.
+
 ## Converter
 
 **Slice 1 ran out of trim range with mismatch (trim_mismatch, tt, sample 3).** Its code saturated at -15 and the decisions at +1 to +4 mV above tap 1 were still wrong, so its offset before trim exceeded the range of about 53 mV. The input pair (nfet_01v8_lvt, 2 um by 0.15 um) is too small for the range. In the same run, slices 6 and 7 missed at 4 mV with small codes, because every slice still had the trim unit of tap 1, and the step grows steeply with the tap voltage.
@@ -130,6 +144,14 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 **Trim codes carried across temperature (cross_temperature, tt, schematic).** `make cross_temperature` writes the header that signoff writes for a mismatch sample (the corner's model files with `MC_MM_SWITCH=1` and `.option seed=N`) with the five seeds in `tests/cases`, and puts all seven slices on the ladder. For each seed it finds the codes as the controller does, sign first and then the four magnitude bits, with every comparator's input on its own tap, once at 0 C and once at 85 C. It then finds each slice's threshold in conversion with its own codes and with the codes of the other temperature. Every run of a seed parses the same netlist, so the mismatch draw is the same at both temperatures. With the cells of the trim table above, the worst threshold error with carried codes is 4.07 mV (seed 3, slice 2, code +6 found at 0 C where 85 C needs +4), against at most 1.50 mV with each temperature's own codes. Taking the error as linear in temperature, it reaches 4 mV after a change of 83 C, so RST_N must be pulsed to recalibrate once the die has warmed or cooled by 83 C since the last calibration. Seeds 1 and 2 ran while the units of taps 6 and 7 were changed to 0.42 and 0.34, and their worst error was 3.30 mV. The five seeds gave codes of at most 6, so an offset that needs a code near 15 would drift by two and a half times as much. The run at ss_cold, the second corner of the make target, was not made. One seed takes about 7 CPU minutes at tt.
 
 **The extracted converter benches were too slow for the CI budget.** With the drawn slices, `ramp` took 29 minutes a corner and `trim_mismatch` 17.5 minutes a sample under full load, and a clean-clone CI run took 62.5 minutes. The sign-off configurations now run ngspice with KLU (`option klu` in their `[spice]` init), which took `kickback` at ss_cold from 471 s to 315 s with the same figure (0.231 mV) and left the trim search's figures unchanged. The trim search's own ngspice keeps the default solver, because in a scratch search of slices 4 to 6 at ff_cold KLU stopped the 89th transient with a timestep error that the default solver, given the same commands, did not meet.
+
+## Model
+
+**The schematic slice's wire loads were still the first estimates.** The real-number model takes its parameters from the schematic slice, and with 1 fF on DP and DN and 0.5 fF to 2 fF on the other nets that slice trimmed far harder than the drawn one: the weight of 1 was 3.7 mV at slice 1 at tt against 1.96 mV on the extraction (`trim` in CI), and the largest step over the seven slices was 4.2 mV to 6.9 mV (scratch `signoff sim` of the model bench, tt). Each net of the schematic now carries its whole extracted capacitance, to ground and to its neighbours, from the capacitance-only extraction of wf_slice1: 28 fF on DP and DN, 43 fF on INP, 19 fF on CLKB, 18 fF to 35 fF on the trim control lines and about 1.5 fF on each trim capacitor's channel node, with VS and CLKP following the reservoir between slices 1 and 7. The per-tap cells that are drawn and extracted take no wire loads, so they are unchanged. With these loads the schematic's weight of 1 at slice 1 is 2.6 mV at tt and 1.8 mV at ss_cold, and its largest step over the seven slices is 2.34 mV at tt and 2.59 mV at ss_cold. The schematic still trims about a quarter harder than the extraction, and at ss_cold its weight of 4 at slices 6 and 7 is 2.9 and 2.6 units, so the carry from 3 to 4 goes back by up to 0.7 mV there, which the drawn slice 7 does not do (3.93 mV to 5.75 mV in CI). The lumped loads leave out the coupling between the trim nodes and DP and DN.
+
+**The model bench's search was too slow for CI.** With a lead-in cycle before each probe, as in the trim search, seven schematic slices took about 4 s a probe, and 14 codes with the trim search's brackets took 218 probes, more than 10 minutes a corner. The arrays are complementary, so the bench takes the weights on the raising side only (codes ±0, +1, +2, +4 and +8) and checks the lowering side at code -8, and after the first two codes the bracket follows the step already found. Each probe is now decided at the first clock edge after the operating point and read on the latch nodes QP and QN before the clock falls, which takes a third of the time. Against the lead-in search at ss_cold (scratch `signoff sim` runs of both), the thresholds moved by the same amount at every code of a slice, between -0.16 mV and +0.16 mV, and the weights by at most 0.05 mV. A corner now takes about 2.5 minutes on a quiet machine.
+
+**The middle taps are the slowest at ff_cold at small overdrive.** The `model` bench's clock-to-output run of the seven schematic slices from the CLK pin gave, at 5 mV, 2.12 ns to 2.62 ns at taps 2 to 5 at ff_cold, against 1.74 ns at worst at tt and 2.14 ns at ss_cold, and at 2 mV three decisions at taps 3 and 4 did not resolve within the cycle. The output latch then sets up to 0.3 ns after CLK falls, and the model accepts a decision until 0.5 ns after the falling edge. The specification's clock-to-output row is set at the slow corner, where the extracted tap 1 gives 1.917 ns, so this is not a missed row, and the controller's SDC gives cmp a maximum input delay of 3.0 ns, the latest at which an output latch still sets, rather than the ss figure. It is consistent with the wrong decisions at ±4 mV that `trim_mismatch` finds at ff_cold. It was not studied further.
 
 ## Power
 
