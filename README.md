@@ -20,7 +20,7 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 5a896fb (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 47.4 minutes on 8 cores with an empty HOME. An earlier run on 73c45a6, with the same cells and benches, gave the same figures.
+- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
@@ -36,15 +36,16 @@ Runs named in the table:
 | Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.287 V (ff_cold) | — | CI, `stress` | missed, pending |
 | Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | met |
 | Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV | 19.8 mV (ff_cold) | — | CI, `trim` | missed, pending |
-| Model clock-to-output against the schematic slices at 5 mV | within 15% | 1.04% | 4.94% (ff_cold) | — | — | — | model bench, see below | met |
-| Model clock-to-output against the schematic slices at 50 mV | within 15% | 1.01% | 2.09% (ss_cold) | — | — | — | model bench | met |
-| SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at tt (19.60 dB at ff_cold), offsets of 5 mV rms calibrated | model bench | met |
-| Controller bench around the model | 0 failures | 0 (2708 checks) | — | — | — | — | `ctrl_bench`, nominal model | met |
-| Controller routed in the stock flow | 0 violations | — | — | — | — | — | `ctrl_flow` | met |
-| Controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | — | — | — | — | — | `ctrl_flow` | met: setup 0.132 ns, hold 0.213 ns |
+| Model clock-to-output against the schematic slices at 5 mV | within 15% | 1.04% | 4.94% (ff_cold) | — | — | — | CI, `model` | met |
+| Model clock-to-output against the schematic slices at 50 mV | within 15% | 1.01% | 2.09% (ss_cold) | — | — | — | CI, `model` | met |
+| SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at tt (19.60 dB at ff_cold), offsets of 5 mV rms calibrated | CI, `model` | met |
+| Controller bench around the model | 0 failures | 0 (2708 checks) | — | — | — | — | CI, `ctrl_bench`, nominal model | met |
+| Controller routed in the stock flow | 0 violations | — | — | — | — | — | CI, `ctrl_flow` | met |
+| Controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | — | — | — | — | — | CI, `ctrl_flow` | met: setup 0.132 ns, hold 0.213 ns |
+| Controller power after calibration at tt (project row, the plan's share) | at most 0.1 mW | — | — | 0.194 mW (routed) | — | — | CI, `ctrl_flow` | missed, pending |
 | Supply power with the controller after calibration (project goal) | at most 1.2 mW | — | — | 1.553 mW + 0.194 mW | — | — | CI `ramp`, `ctrl_flow` | missed, pending |
 
-The model figures come from scratch `signoff sim` runs of the `model` bench at each corner on 26 December 2026, with the schematic slices and the cells of this commit, and the controller figures from scratch runs of `ctrl_bench` and `ctrl_flow`. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
+The model figures come from the `model` bench in CI, which characterises the seven schematic slices at each corner and runs the model against them, and the controller figures from `ctrl_bench` and `ctrl_flow` in the same run. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
 
 The datasheet, `doc/datasheet.md`, is the user guide: ports, timing, calibration, the real-number model, the noise estimate and the main curves.
 

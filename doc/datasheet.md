@@ -22,7 +22,7 @@ The picture is the drawn layout of the slice at tap 1, as `make layout_png` rend
 
 VIN is sampled at each rising edge of CLK. Each comparator sets its output latch a clock-to-output time after that edge, and the controller captures the seven decisions into THERM at the next rising edge. A code therefore appears on THERM one cycle after the edge that sampled it and holds for a full cycle.
 
-The clock-to-output time grows as the input approaches a tap, roughly with the logarithm of the overdrive. The table gives the longest over the seven schematic slices, measured from the CLK pin through the clock buffer, for the model bench's runs named under Results.
+The clock-to-output time grows as the input approaches a tap, roughly with the logarithm of the overdrive. The table gives the longest over the seven schematic slices, measured from the CLK pin through the clock buffer, for the `model` bench in the CI run named under Results.
 
 | Corner | 5 mV, longest | 50 mV, longest | 300 mV, shortest |
 |---|---|---|---|
@@ -51,7 +51,7 @@ Calibration holds for the temperature at which it ran. The trim's value drifts w
 
 ## Results
 
-Rows of the specification, with their limits. Extracted figures come from the clean-clone CI run on commit 5a896fb, in which every converter bench simulated the extraction of the drawn slices with the ladder, clock buffer and controller as schematic. Model figures come from scratch `signoff sim` runs of the `model` bench on the schematic slices.
+Rows of the specification, with their limits, from the clean-clone CI run on commit 16ed7be. Every converter bench in it simulated the extraction of the drawn slices, with the ladder, clock buffer and controller as schematic. Model figures come from the `model` bench in the same run, on the schematic slices.
 
 | Row | Limit | Typical | Worst corner | Mismatch (5 seeds a corner) | Source and run | State |
 |---|---|---|---|---|---|---|
@@ -61,11 +61,20 @@ Rows of the specification, with their limits. Extracted figures come from the cl
 | Clock-to-output at 5 mV, slice at tap 1 | at most 2.0 ns | | 1.917 ns (ss_cold) | | extracted, CI `slice_delay` | met |
 | Kickback on taps 4 and 5 at the next edge | at most 2.0 mV | | 0.127 mV (ss_hot) | | extracted, CI `kickback` | met |
 | Supply power at 200 MS/s | at most 1.2 mW | 1.553 mW | | | extracted, CI `ramp` | missed |
-| Model against schematic, clock-to-output at 5 mV | within 15% | 1.04% | 4.94% (ff_cold); 2.26% ss_cold, 1.52% ss_hot | | model and schematic, `model` | met |
-| Model against schematic, clock-to-output at 50 mV | within 15% | 1.01% | 2.09% (ss_cold); 1.28% ss_hot, 1.71% ff_cold | | model and schematic, `model` | met |
-| SNDR, near-Nyquist tone (stretch) | at least 18.5 dB | 19.61 dB | 19.60 dB (ff_cold) | | model, `model` | met |
-| Controller bench failures | 0 | 0 | | | logic, `ctrl_bench` | met |
+| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | 2.42 mV | 2.54 mV (ff_cold) | | extracted, CI `trim` | met |
+| Smallest trim range each way, slices 1 and 7 | at least 40 mV | 22.0 mV | 19.8 mV (ff_cold) | | extracted, CI `trim` | missed |
+| Largest voltage across two terminals of a slice device | at most 1.98 V | | 2.287 V (ff_cold) | | extracted, CI `stress` | missed |
+| Model against schematic, clock-to-output at 5 mV | within 15% | 1.04% | 4.94% (ff_cold); 2.26% ss_cold, 1.52% ss_hot | | model and schematic, CI `model` | met |
+| Model against schematic, clock-to-output at 50 mV | within 15% | 1.01% | 2.09% (ss_cold); 1.28% ss_hot, 1.71% ff_cold | | model and schematic, CI `model` | met |
+| SNDR, near-Nyquist tone (stretch) | at least 18.5 dB | 19.61 dB | 19.60 dB (ff_cold) | | model, CI `model` | met |
+| Controller bench failures | 0 | 0 | | | logic, CI `ctrl_bench` | met |
 | Unknown controller outputs after reset | 0 | 0 | | | logic, CI `ctrl_reset` | met |
+| Controller violations after routing | 0 | 0 | | | routed, CI `ctrl_flow` | met |
+| Controller setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | | setup 0.132 ns, hold 0.213 ns | | routed, CI `ctrl_flow` | met |
+| Controller power after calibration (the plan's share, project row) | at most 0.1 mW | 0.194 mW | | | routed, CI `ctrl_flow` | missed |
+| Converter and controller power (project goal) | at most 1.2 mW | 1.747 mW | | | CI `ramp` and `ctrl_flow` | missed |
+
+The rows that are missed stand in the project's pending list with their reasons and the attempts made at them, and a sign-off run ends in SIGNOFF OPEN while they do. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## The real-number model
 
