@@ -20,7 +20,7 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures.
+- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The next run, on commit c960171, which adds the controller's power row and limits the model's trim row to tt and ss_hot, gave the same figures and took 52.9 minutes. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
