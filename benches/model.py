@@ -65,28 +65,18 @@ def cell_nodes(ports, nodes, cell):
     return " ".join(nodes[port.upper()] for port in ports)
 
 
-def slice_lines(number, ports, sign=0, magnitude=0, vdd_level="{vdd}"):
-    """Sources, code buffers, slice and output load for one slice on its own tap.
-
-    The names of the sources are those that the trim search alters.
-    """
-    nodes = {"VDD": f"vdds{number}", "VSS": "0", "VIN": f"vin{number}", "TAP": f"tap{number}",
-             "CLKC": "clkc", "CAL_EN": "cal_en", "TRIM_S": f"sign{number}", "OUT": f"out{number}"}
+def slice_lines(number, ports, sign=0, magnitude=None, vdd_level="{vdd}"):
+    """The trim search's sources, code buffers, slice and output load for one schematic
+    slice on its own tap, with a supply of its own and the code's levels in place."""
+    lines = trim.slice_lines(number, "wf_slice", TAPS[number], ports, supply=f"vdds{number}")
+    levels = {f"vsign{number} signsource{number} 0": sign}
     for bit in range(4):
-        nodes[f"TRIM_M{bit}"] = f"mag{number}_{bit}"
-    parameters = " ".join(f"{name}={value}" for name, value in TAPS[number].items())
-    lines = [f"vdds{number} vdds{number} 0 {vdd_level}",
-             f"vbase{number} base{number} lead dc 0",
-             f"rin{number} base{number} vin{number} 50",
-             f"vsign{number} signsource{number} 0 dc {sign}",
-             f"xbsign{number} signsource{number} 0 0 vddd vddd sign{number} sky130_fd_sc_hd__buf_2"]
-    for bit in range(4):
-        level = magnitude[bit] if isinstance(magnitude, list) else 0
-        lines += [f"vmag{number}_{bit} magsource{number}_{bit} 0 dc {level}",
-                  f"xbmag{number}_{bit} magsource{number}_{bit} 0 0 vddd vddd mag{number}_{bit} sky130_fd_sc_hd__buf_2"]
-    lines.append(f"xs{number} {cell_nodes(ports, nodes, 'wf_slice')} wf_slice {parameters}")
-    lines.append(f"xload{number} out{number} 0 0 vddd vddd load{number} sky130_fd_sc_hd__buf_1")
-    return lines
+        levels[f"vmag{number}_{bit} magsource{number}_{bit} 0"] = magnitude[bit] if magnitude else 0
+    for index, line in enumerate(lines):
+        for source, level in levels.items():
+            if line == f"{source} dc 0":
+                lines[index] = f"{source} dc {level}"
+    return [f"vdds{number} vdds{number} 0 {vdd_level}"] + lines
 
 
 def deck_lines(header, netlist, lead, slices):
@@ -332,8 +322,26 @@ def decide(spice, searches, vdd, applied):
         commands.append(f"meas tran qn{n} find v(xs{n}.xcomp.qn) at={SEARCH_READ}")
     commands.append("destroy all")
     read = spice.values(commands, names)
-    return {item.number: (levels[item.number], read[f"qp{item.number}"] > read[f"qn{item.number}"])
-            for item in searches}
+    decisions = {}
+    for item in searches:
+        qp, qn = read[f"qp{item.number}"], read[f"qn{item.number}"]
+        decisions[item.number] = (levels[item.number], qp > qn, max(qp, qn) > 0.5 * vdd)
+    return decisions
+
+
+def check_resolution(tallies):
+    """Each slice must have latched fully at least once each way during its search.
+
+    A probe near the threshold may still be regenerating when it is read, and its sign
+    is used, but a latch that never fires would leave every probe unresolved and the
+    bisection would still converge on noise. tallies maps a slice to its counts of
+    resolved decisions above and below and of unresolved ones.
+    """
+    for number, (above, below, _) in sorted(tallies.items()):
+        if above == 0 or below == 0:
+            raise wf.MeasureError(f"slice {number} latched {above} times above and {below} times below "
+                                  "its threshold in the search, so its decisions cannot be trusted")
+    return sum(unresolved for _, _, unresolved in tallies.values())
 
 
 def search_thresholds(folder, header, netlist, vdd, rounds=SEARCH_ROUNDS):
@@ -353,16 +361,20 @@ def search_thresholds(folder, header, netlist, vdd, rounds=SEARCH_ROUNDS):
         searches = [trim.SliceSearch(n, taps[n], SEARCH_CODES, bracket_of=bracket, resolution=RESOLUTION)
                     for n in SLICES]
         applied = {}
+        tallies = {n: [0, 0, 0] for n in SLICES}
         for _ in range(rounds):
             active = [item for item in searches if item.active]
             if not active:
                 break
-            for number, (level, above) in decide(spice, active, vdd, applied).items():
+            for number, (level, above, resolved) in decide(spice, active, vdd, applied).items():
                 searches[number - 1].record(level, above, taps[number])
+                tallies[number][(0 if above else 1) if resolved else 2] += 1
         else:
             raise wf.MeasureError(f"the searches did not finish in {rounds} decisions")
     finally:
         spice.close()
+    unresolved = check_resolution(tallies)
+    print(f"model: {unresolved} probes were still regenerating when read, their sign was used", flush=True)
     return {item.number: item.thresholds() for item in searches}, taps, operating["i(vrefp)"]
 
 
@@ -410,6 +422,8 @@ def run_delays(folder, header, netlist, vdd, taps, thresholds):
     for name in [f"vdds{n}" for n in SLICES] + ["vddc"]:
         current = wf.average(time, table[f"i({name})"], start, stop_window)
         charges[name] = -current * PERIOD * 1e15
+        if not charges[name] > 0:
+            raise wf.MeasureError(f"{name} delivered {charges[name]:.4g} fC a cycle, not a positive charge")
     return delays, charges
 
 

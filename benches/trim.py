@@ -224,9 +224,9 @@ def bias_lines(ports):
     return [f"xbias {' '.join(nodes[port.upper()] for port in ports)} wf_bias"], feeds
 
 
-def slice_lines(number, cell, parameters, ports, bias=None):
+def slice_lines(number, cell, parameters, ports, bias=None, supply="vdd"):
     """Sources, buffers, slice and output load for one slice on its own tap."""
-    nodes = {"VDD": "vdd", "VSS": "0", "VIN": f"vin{number}", "TAP": f"tap{number}",
+    nodes = {"VDD": supply, "VSS": "0", "VIN": f"vin{number}", "TAP": f"tap{number}",
              "CLKC": "clkc", "CAL_EN": "cal_en", "TRIM_S": f"sign{number}", "OUT": f"out{number}"}
     if bias:
         nodes["VB"] = bias

@@ -21,6 +21,8 @@ xcp_p CP PP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xcp_n CP PP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
 xcn_p CN PN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
 xcn_n CN PN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch gates only
+* Wire loads of the drawn slices, from the extraction of wf_slice1 (27 fF to
+* 35 fF on BB, 14 fF to 24 fF on CP and CN, 8 fF to 10 fF on PP and PN)
 cbb BB VSS 30f
 ccp CP VSS 18f
 ccn CN VSS 18f
@@ -66,6 +68,7 @@ xsdn_l GDNL CP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_l GDNL CP DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* Channel-side straps, 1.4 fF to 1.5 fF in the extraction of wf_slice1
 cgdph GDPH VSS 1.5f
 cgdpm GDPM VSS 1.5f
 cgdpl GDPL VSS 1.5f
@@ -101,6 +104,7 @@ xsdn_h GDNH CN VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.1*unit*weight} l=0.15 a
 xsdn_m GDNM BB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*unit*weight} l=0.15 ad={(0.42+0.05*unit*weight)*0.29} as={(0.42+0.05*unit*weight)*0.29} pd={2*(0.42+0.05*unit*weight)+0.58} ps={2*(0.42+0.05*unit*weight)+0.58} $ about 20 ps with its capacitor at ss
 xqdn_h GDNH CN DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xqdn_m GDNM BB DN DN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* Channel-side straps, 1.5 fF to 1.8 fF in the extraction of wf_slice1
 cgdph GDPH VSS 1.7f
 cgdpm GDPM VSS 1.6f
 cgdnh GDNH VSS 1.7f
@@ -115,6 +119,7 @@ xsb_p SB TRIM_S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xsb_n SB TRIM_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xrun_p RUN CAL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
 xrun_n RUN CAL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
+* Wire loads from the extraction of wf_slice1
 csb SB VSS 35f
 crun RUN VSS 28f
 

@@ -150,6 +150,17 @@ def test_bracket_narrows_once_the_step_is_known():
     assert low == pytest.approx(0.58) and high == pytest.approx(0.62)
 
 
+def test_resolution_counts_unresolved_probes():
+    assert model.check_resolution({1: (5, 4, 2), 2: (3, 3, 0)}) == 2
+
+
+@pytest.mark.parametrize("tallies", [{1: (5, 4, 0), 2: (0, 3, 6)}, {1: (5, 0, 4), 2: (3, 3, 0)},
+                                     {1: (0, 0, 9)}])
+def test_latch_that_never_fires_either_way_fails(tallies):
+    with pytest.raises(wf.MeasureError):
+        model.check_resolution(tallies)
+
+
 # Clock-to-output from a record
 
 def synthetic_record(delays, lead_high=False, step=10e-12):
