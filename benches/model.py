@@ -48,11 +48,16 @@ TRANSIENT_STEP = "20p"
 # Each probe is one transient from the operating point, which is the reset state, and
 # the decision is read on the latch's own nodes just before the clock falls. Brackets
 # after the first code are narrow, because the step is known by then.
+# The first high phase is held for 4.4 ns so that the latch resolves before it is
+# read: at ff_cold the latches of taps 2 to 5 were still regenerating 2.3 ns after
+# the edge for nearly every probe. The threshold is set before the latch is released,
+# so the longer phase does not move it.
 RESOLUTION = 0.06e-3
 FIRST_SPAN = 20e-3
+SEARCH_CLOCK = "pulse(0 {vdd} 0.5n 100p 100p 4.4n 10n)"
 SEARCH_STEP = "50p"
-SEARCH_READ = "2.8n"
-SEARCH_STOP = "2.9n"
+SEARCH_READ = "4.8n"
+SEARCH_STOP = "4.9n"
 SEARCH_ROUNDS = 300
 
 
@@ -79,7 +84,7 @@ def slice_lines(number, ports, sign=0, magnitude=None, vdd_level="{vdd}"):
     return [f"vdds{number} vdds{number} 0 {vdd_level}"] + lines
 
 
-def deck_lines(header, netlist, lead, slices):
+def deck_lines(header, netlist, lead, slices, clock=trim.CLOCK):
     """Common part of both decks: supplies, ladder, clock through the clock buffer, and
     the seven schematic slices on their taps."""
     ports = trim.cell_ports(netlist, "wf_slice")
@@ -92,7 +97,7 @@ def deck_lines(header, netlist, lead, slices):
              f"vrefp vrefp 0 {VREFP}",
              f"vrefn vrefn 0 {VREFN}",
              "xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 wf_ladder",
-             f"vclk clksource 0 {trim.CLOCK}",
+             f"vclk clksource 0 {clock}",
              "rclk clksource clk 50",
              "xclk " + cell_nodes(buffer_ports, {"VDD": "vddc", "VSS": "0", "CLK": "clk", "CLKC": "clkc"},
                                   "wf_clkbuf") + " wf_clkbuf",
@@ -348,7 +353,7 @@ def search_thresholds(folder, header, netlist, vdd, rounds=SEARCH_ROUNDS):
     """Thresholds of every slice at the search codes, relative to its tap, the tap levels
     and the ladder current, by bisection."""
     deck = os.path.join(folder, "model_search.sp")
-    lines = deck_lines(header, netlist, "dc 0", slice_lines) + [".end"]
+    lines = deck_lines(header, netlist, "dc 0", slice_lines, clock=SEARCH_CLOCK) + [".end"]
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     spice = trim.Ngspice(deck, folder, os.path.join(folder, "model_search.log"))

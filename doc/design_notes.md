@@ -151,6 +151,8 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **The model bench's search was too slow for CI.** With a lead-in cycle before each probe, as in the trim search, seven schematic slices took about 4 s a probe, and 14 codes with the trim search's brackets took 218 probes, more than 10 minutes a corner. The arrays are complementary, so the bench takes the weights on the raising side only (codes ±0, +1, +2, +4 and +8) and checks the lowering side at code -8, and after the first two codes the bracket follows the step already found. Each probe is now decided at the first clock edge after the operating point and read on the latch nodes QP and QN before the clock falls, which takes a third of the time. Against the lead-in search at ss_cold (scratch `signoff sim` runs of both), the thresholds moved by the same amount at every code of a slice, between -0.16 mV and +0.16 mV, and the weights by at most 0.05 mV. A corner now takes about 2.5 minutes on a quiet machine.
 
+**The model search read latches that had not resolved at ff_cold.** Each probe's decision is the sign of QP minus QN, read just before the clock falls. A check added afterwards, that every slice latch fully at least once each way during its search, failed in the clean-clone CI run on 5a6e18d at ff_cold: at taps 2 to 5 only 1 or 2 of about 50 probes had latched fully 2.3 ns after the edge, and the rest were read as small differences. The search's first high phase is now held for 4.4 ns, and the latch is read at 4.3 ns after the edge. At tt the thresholds are unchanged to 0.1 uV. At ff_cold the thresholds at taps 2 to 6 moved by up to 0.6 mV at code -8, and 101 of about 350 probes were still regenerating when read, but every slice latched fully both ways (scratch `signoff sim` runs of the model bench).
+
 **The middle taps are the slowest at ff_cold at small overdrive.** The `model` bench's clock-to-output run of the seven schematic slices from the CLK pin gave, at 5 mV, 2.12 ns to 2.62 ns at taps 2 to 5 at ff_cold, against 1.74 ns at worst at tt and 2.14 ns at ss_cold, and at 2 mV three decisions at taps 3 and 4 did not resolve within the cycle. The output latch then sets up to 0.3 ns after CLK falls, and the model accepts a decision until 0.5 ns after the falling edge. The specification's clock-to-output row is set at the slow corner, where the extracted tap 1 gives 1.917 ns, so this is not a missed row, and the controller's SDC gives cmp a maximum input delay of 3.0 ns, the latest at which an output latch still sets, rather than the ss figure. It is consistent with the wrong decisions at ±4 mV that `trim_mismatch` finds at ff_cold. It was not studied further.
 
 ## Power
