@@ -49,7 +49,7 @@ plots:
 noise:
 	signoff sim $(STUDIES) noise --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/noise
 
-# Regenerate the trim_mismatch stimulus
+# Regenerate the trim_mismatch stimuli
 stimulus:
 	$(PYTHON) benches/trim_schedule.py
 
@@ -82,6 +82,11 @@ kick_charge:
 
 cal_conv:
 	signoff sim $(STUDIES) cal_conv --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/studies/cal_conv
+
+# Decisions 1 to 4 mV either side of each tap, with the sign-off's mismatch samples
+.PHONY: trim_margins
+trim_margins: cosim layout
+	signoff sim $(STUDIES) trim_mismatch --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/studies/trim_margins
 
 # Each block's shortest bench at the crossings of the ranges, on the drawn slices
 .PHONY: crossings

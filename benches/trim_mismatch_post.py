@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """trim_mismatch bench figures"""
 
+import argparse
 import os
 import sys
 
@@ -26,7 +27,7 @@ def offset_before_trim_mv(code, sign, step_mv):
     return -shift if sign else shift
 
 
-def measure(folder):
+def measure(folder, schedule_name="judged"):
     vdd = wf.corner_vdd()
     table = wf.read_table(os.path.join(folder, "trim.dat"), SIGNALS)
     time = table["time"]
@@ -38,12 +39,15 @@ def measure(folder):
         raise wf.MeasureError("calibration had not finished when the decisions started")
 
     # Decisions
-    slots = trim_schedule.schedule()
+    slots = trim_schedule.schedule(schedule_name)
     edges = wf.sample_edges(time, table["v(clk)"], vdd, trim_schedule.FIRST_EDGE - 1e-9, len(slots))
     plan = [(edges[slot], edges[slot + 1] - edges[slot], number - 1, expected)
             for slot, number, _, expected in slots]
     results = wf.decisions(time, [table[name] for name in OUTPUTS], plan, vdd)
-    wrong = {size: 0 for size in (1, 2, 3, 4)}
+    sizes = sorted({abs(offset) for _, _, offset, _ in slots})
+    if 4 not in sizes:
+        raise wf.MeasureError(f"schedule {schedule_name} has no decision at 4 mV")
+    wrong = {size: 0 for size in sizes}
     for (slot, number, offset, expected), (_, _, _, level, correct) in zip(slots, results):
         if not correct:
             wrong[abs(offset)] += 1
@@ -57,11 +61,14 @@ def measure(folder):
         wf.report(f"trim_code_{number}", code)
     for number, code, sign in zip(SLICES, codes, signs):
         wf.report(f"offset_before_trim_mv_{number}", offset_before_trim_mv(code, sign, NOMINAL_STEP_MV), 4)
-    for size in (1, 2, 3):
+    for size in [size for size in sizes if size != 4]:
         wf.report(f"wrong_{size}mv", wrong[size])
     wf.report("cal_cycles", cycles)
     wf.report("wrong_decisions", wrong[4])
 
 
 if __name__ == "__main__":
-    wf.run(measure, "trim_mismatch")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schedule", choices=sorted(trim_schedule.SCHEDULES), default="judged")
+    schedule_name = parser.parse_args().schedule
+    wf.run(lambda folder: measure(folder, schedule_name), "trim_mismatch")

@@ -45,7 +45,7 @@ review of the plan as revised after the first cut, with the first cut's netlists
        within half a step. The ±4 mV row has an error budget with 1 mV of margin.
      - ``ctrl_bench`` around the real-number model with offsets at 0.1, 0.49, 0.51 and 0.9
        of a step, both signs, and at the ends of the range; ``trim_mismatch`` decisions at
-       ±1 to ±4 mV
+       ±4 mV, and ±1 to ±4 mV in ``make trim_margins``
      - open, listed. The half unit is built and ``ctrl_bench`` gives no failure on the
        nominal model, but ``trim_mismatch`` has 0 to 3 wrong decisions in 9 of 20 samples,
        because the thresholds move between calibration and conversion
@@ -188,4 +188,7 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - closed. A clean-clone CI run took 62.5 minutes once the converter benches simulated the
        drawn slices. With KLU in the sign-off configurations, ``ramp`` takes about 20 minutes a
        corner and ``trim_mismatch`` about 11 minutes a sample under full load, and a clean-clone
-       CI run took 47.4 minutes
+       CI run took 47.4 minutes. On a slower machine the clean-clone run on 10d5b03 took 70.6
+       minutes, so ``trim_mismatch`` now runs only the ±4 mV decisions that its row judges
+       (about 10 minutes a sample there) and the 1 mV to 3 mV decisions moved to
+       ``make trim_margins``

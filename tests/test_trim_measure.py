@@ -1,4 +1,4 @@
-"""Tests of the trim_mismatch schedule and code reading"""
+"""Tests of the trim_mismatch schedules, code reading and decision count"""
 
 import os
 import sys
@@ -41,8 +41,8 @@ def test_trim_line_between_levels_fails():
         wf.trim_code(table["time"], table, 0, 0.5e-9, VDD)
 
 
-def test_schedule_covers_every_slice_and_offset():
-    slots = trim_schedule.schedule()
+def test_margins_schedule_covers_every_slice_and_offset():
+    slots = trim_schedule.schedule("margins")
     assert len(slots) == 56
     for number in range(1, 8):
         offsets = sorted(offset for _, n, offset, _ in slots if n == number)
@@ -59,10 +59,11 @@ def test_pwl_changes_at_the_falling_edge_before_the_decision():
     assert values[4] - values[2] == pytest.approx(0.1)
 
 
-def test_committed_stimulus_is_current(tmp_path):
+@pytest.mark.parametrize("name", sorted(trim_schedule.SCHEDULES))
+def test_committed_stimulus_is_current(tmp_path, name):
     fresh = tmp_path / "stimulus.spice"
-    trim_schedule.write(str(fresh))
-    with open(trim_schedule.STIMULUS) as committed:
+    trim_schedule.write(name, str(fresh))
+    with open(trim_schedule.SCHEDULES[name][1]) as committed:
         assert committed.read() == fresh.read_text()
 
 
@@ -75,3 +76,108 @@ def test_offset_before_trim_from_the_code(code, sign, expected):
 def test_code_that_disagrees_with_its_sign_fails(code, sign):
     with pytest.raises(wf.MeasureError):
         post.offset_before_trim_mv(code, sign, 2.8)
+
+
+# Whole records through the measurement script
+
+PERIOD = trim_schedule.PERIOD
+RAMP = 100e-12
+GRID = 50e-12
+
+
+def clock_level(t):
+    phase = t % PERIOD
+    if phase < RAMP:
+        return VDD * phase / RAMP
+    if phase < PERIOD / 2:
+        return VDD
+    if phase < PERIOD / 2 + RAMP:
+        return VDD * (1 - (phase - PERIOD / 2) / RAMP)
+    return 0.0
+
+
+def write_record(folder, name, wrong=(), stop_ns=None):
+    """A converter that decides every scheduled slot right, except the (slice, offset) pairs in wrong."""
+    slots = trim_schedule.schedule(name)
+    stop = (stop_ns or trim_schedule.stop_ns(name)) * 1e-9
+    outputs = {}
+    for slot, number, offset, expected in slots:
+        level = 1 - expected if (number, offset) in wrong else expected
+        outputs[slot] = (number, level)
+    columns = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + post.OUTPUTS + wf.TRIM_LINES
+    lines = [" ".join(columns)]
+    for index in range(int(round(stop / GRID)) + 1):
+        t = index * GRID
+        slot = int((t - trim_schedule.FIRST_EDGE + 0.3e-9) // PERIOD)
+        outs = [0.0] * 7
+        if slot in outputs:
+            number, level = outputs[slot]
+            outs[number - 1] = VDD * level
+        row = [t, clock_level(t), VDD if t > 10e-9 else 0.0, VDD if t > 299.9e-9 else 0.0, 0.9]
+        row += outs + [0.0] * len(wf.TRIM_LINES)
+        lines.append(" ".join(f"{value:.6e}" for value in row))
+    (folder / "trim.dat").write_text("\n".join(lines) + "\n")
+
+
+def figures_of(folder, name, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post.measure(str(folder), name)
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        key, separator, value = line.partition(" = ")
+        if separator:
+            values[key] = float(value)
+    return values
+
+
+def test_judged_schedule_holds_only_the_4mv_decisions():
+    slots = trim_schedule.schedule("judged")
+    assert len(slots) == 14
+    assert sorted({offset for _, _, offset, _ in slots}) == [-4, 4]
+    assert [number for _, number, _, _ in slots] == [n for n in range(1, 8) for _ in range(2)]
+
+
+def test_stop_time_covers_the_last_decision():
+    for name in trim_schedule.SCHEDULES:
+        last_read = trim_schedule.FIRST_EDGE + (len(trim_schedule.schedule(name)) - 0.2) * PERIOD
+        assert last_read < trim_schedule.stop_ns(name) * 1e-9 < last_read + 2 * PERIOD
+    assert trim_schedule.stop_ns("margins") == 668
+    assert trim_schedule.stop_ns("judged") == 458
+
+
+def test_unknown_schedule_fails():
+    with pytest.raises(ValueError):
+        trim_schedule.schedule("nokit")
+
+
+def test_right_record_has_no_wrong_decision(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "judged")
+    values = figures_of(tmp_path, "judged", capsys, monkeypatch)
+    assert values["wrong_decisions"] == 0
+    assert values["cal_cycles"] == 58
+    assert "wrong_1mv" not in values
+
+
+@pytest.mark.parametrize("wrong, expected", [({(3, -4)}, 1), ({(1, 4), (7, -4)}, 2), ({(7, 4), (1, -4)}, 2)])
+def test_wrong_4mv_decisions_are_counted(tmp_path, capsys, monkeypatch, wrong, expected):
+    write_record(tmp_path, "judged", wrong)
+    assert figures_of(tmp_path, "judged", capsys, monkeypatch)["wrong_decisions"] == expected
+
+
+def test_margins_count_each_size_apart(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "margins", {(5, 1), (5, -1), (2, 3), (6, -4)})
+    values = figures_of(tmp_path, "margins", capsys, monkeypatch)
+    assert (values["wrong_1mv"], values["wrong_2mv"], values["wrong_3mv"]) == (2, 0, 1)
+    assert values["wrong_decisions"] == 1
+
+
+def test_judged_record_read_as_margins_fails(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "judged")
+    with pytest.raises(wf.MeasureError):
+        figures_of(tmp_path, "margins", capsys, monkeypatch)
+
+
+def test_record_cut_before_the_last_decision_fails(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "judged", stop_ns=440)
+    with pytest.raises(wf.MeasureError):
+        figures_of(tmp_path, "judged", capsys, monkeypatch)

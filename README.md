@@ -55,6 +55,7 @@ Other results, each from the run named:
 |---|---|---|
 | Calibration minus conversion threshold, every slice, no mismatch | largest 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against a 0.3 mV share | `make cal_conv`, schematic per-tap netlists without wire loads |
 | Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign |
+| Wrong decisions of the 14 in a sample at 1 mV, 2 mV, 3 mV and 4 mV either side of each tap after calibration, on a settled input, five seeds a corner | 1 mV: 6 or 7 in every sample. 2 mV: 2 to 6 (tt), 2 to 5 (ss_cold, ss_hot), 4 to 6 (ff_cold). 3 mV: 0 to 1 (tt, ss_hot), 1 to 2 (ss_cold), 2 to 3 (ff_cold). 4 mV: 0 to 1 (tt, ss_cold), 0 (ss_hot), 0 to 3 (ff_cold) | clean-clone CI run on 10d5b03, extracted, whose `trim_mismatch` ran the schedule that `make trim_margins` runs now |
 | Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.341 ns, 2.019 ns and 0.971 ns; stress 1.970 V, 1.933 V and 2.287 V; kickback 0.061 mV, 0.047 mV and 0.270 mV | `make crossings`, extracted, on the drawing of commit 73c45a6 |
 | Area of the drawn slice cells | 4584 um2 (wf_slice2, 3, 4 and 7) to 4727 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
 
@@ -107,7 +108,7 @@ Run the tests of the project's own code (measurement scripts, d_cosim loopback, 
 make test
 ```
 
-`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sign-off configurations run ngspice with KLU, which is what keeps the extracted converter benches inside the CI budget. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv`, `crossings` and `noise` (the last four on `benches/studies.toml`).
+`make signoff` runs the whole sign-off of the converter, and `.ci/run` installs what CI needs, builds the cosimulation library and the layout, runs the tests and `signoff run` on `signoff/wispflash.toml` and `signoff/wf_slice.toml`, and prints `signoff/pending`. The sign-off configurations run ngspice with KLU, which is what keeps the extracted converter benches inside the CI budget. The sweeps that do not fit in CI are make targets whose results are recorded above: `trim_all` (every slice's trim search), `cross_temperature`, `kick_charge`, `cal_conv`, `trim_margins` (the decisions 1 mV to 4 mV either side of each tap, with the sign-off's samples), `crossings` and `noise` (the last five on `benches/studies.toml`).
 
 The model bench characterises the seven schematic slices at one corner and runs the model against them (`make model`, tt). `make ctrl_bench` runs the controller bench around the model in Icarus, and `make ctrl_flow` takes the controller through the stock OpenROAD flow and prints its violations, slack and power after calibration. `make plots` installs matplotlib and draws the datasheet's curves from a sign-off run (`PLOT_RUN`, named in the captions by `PLOT_NAME`).
 

@@ -145,6 +145,10 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **The extracted converter benches were too slow for the CI budget.** With the drawn slices, `ramp` took 29 minutes a corner and `trim_mismatch` 17.5 minutes a sample under full load, and a clean-clone CI run took 62.5 minutes. The sign-off configurations now run ngspice with KLU (`option klu` in their `[spice]` init), which took `kickback` at ss_cold from 471 s to 315 s with the same figure (0.231 mV) and left the trim search's figures unchanged. The trim search's own ngspice keeps the default solver, because in a scratch search of slices 4 to 6 at ff_cold KLU stopped the 89th transient with a timestep error that the default solver, given the same commands, did not meet.
 
+**CI ran past 60 minutes on a slower machine.** The clean-clone CI run on 10d5b03 took 70.6 minutes, and its fault runs shared the machine with seven scratch runs of `trim_mismatch` for their last 11 minutes. Its sign-off of the converter took 3331 s against 2626 s for the same benches on c960171, and every bench was about a quarter slower: `ramp` 23.0 to 24.5 minutes a corner and `trim_mismatch` 13.0 to 14.7 minutes a sample, under full load. `trim_mismatch` took 64% of the CPU time, and its row judges only the decisions 4 mV either side of each tap. It now runs those 14 decisions and a 458 ns transient, in place of 56 decisions and 668 ns, which takes a sample from about 14.3 to 10.2 minutes under load (scratch `signoff sim` at tt, five samples). The decisions at 1 mV to 3 mV moved to `make trim_margins`, which runs the former schedule on the studies configuration with the same samples. Its two samples at tt gave the same codes and counts as the CI run on 10d5b03 (scratch `signoff sim`, samples 1 and 2). The body of the deck is shared by both schedules (`benches/trim_decisions.spice`), and the generated stimulus carries its own `.tran` line.
+
+The shorter schedule changes what precedes each judged decision. Before, a slice's ±4 mV pair came after six decisions at its own tap, 30 ns after the input had stepped to it. Now the +4 mV decision comes one falling edge (2.5 ns) after the input steps 100 mV up from the tap below. At tt the wrong decisions over the five samples went from 0, 1, 0, 0, 0 to 0, 0, 0, 1, 2 (scratch `signoff sim`, extracted slices), and every new miss is at +4 mV, where the same slices already missed +3 mV after a settled input. So a step of the input moves the threshold by up to about 1 mV more than a settled input does. Its cause was not studied. The row is judged on the shorter schedule from now on, because an input that has just moved by an LSB is the normal case in conversion. `make trim_margins` still gives the settled figures.
+
 ## Model
 
 **The schematic slice's wire loads were still the first estimates.** The real-number model takes its parameters from the schematic slice, and with 1 fF on DP and DN and 0.5 fF to 2 fF on the other nets that slice trimmed far harder than the drawn one: the weight of 1 was 3.7 mV at slice 1 at tt against 1.96 mV on the extraction (`trim` in CI), and the largest step over the seven slices was 4.2 mV to 6.9 mV (scratch `signoff sim` of the model bench, tt). Each net of the schematic now carries its whole extracted capacitance, to ground and to its neighbours, from the capacitance-only extraction of wf_slice1: 28 fF on DP and DN, 43 fF on INP, 19 fF on CLKB, 18 fF to 35 fF on the trim control lines and about 1.5 fF on each trim capacitor's channel node, with VS and CLKP following the reservoir between slices 1 and 7. The per-tap cells that are drawn and extracted take no wire loads, so they are unchanged. With these loads the schematic's weight of 1 at slice 1 is 2.6 mV at tt and 1.8 mV at ss_cold, and its largest step over the seven slices is 2.34 mV at tt and 2.59 mV at ss_cold. The schematic still trims about a quarter harder than the extraction, and at ss_cold its weight of 4 at slices 6 and 7 is 2.9 and 2.6 units, so the carry from 3 to 4 goes back by up to 0.7 mV there, which the drawn slice 7 does not do (3.93 mV to 5.75 mV in CI). The lumped loads leave out the coupling between the trim nodes and DP and DN.
