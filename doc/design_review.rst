@@ -185,10 +185,11 @@ review of the plan as revised after the first cut, with the first cut's netlists
      - Start-up clocks the slices only over its last 200 ns, faults aim at short benches,
        ``trim_mismatch`` is shortened first, and 60 minutes is the hard limit.
      - a timed CI run on a clean clone
-     - closed. A clean-clone CI run took 62.5 minutes once the converter benches simulated the
+     - open. A clean-clone CI run took 62.5 minutes once the converter benches simulated the
        drawn slices. With KLU in the sign-off configurations, ``ramp`` takes about 20 minutes a
        corner and ``trim_mismatch`` about 11 minutes a sample under full load, and a clean-clone
        CI run took 47.4 minutes. On a slower machine the clean-clone run on 10d5b03 took 70.6
        minutes, so ``trim_mismatch`` now runs only the ±4 mV decisions that its row judges
-       (about 10 minutes a sample there) and the 1 mV to 3 mV decisions moved to
-       ``make trim_margins``
+       (about 11 minutes a sample there) and the 1 mV to 3 mV decisions moved to
+       ``make trim_margins``. The run on a6f2c47 then took 68.1 minutes on that machine, 15 of
+       them in the model fault, so the 60-minute limit is not met there

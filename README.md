@@ -20,14 +20,14 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The next run, on commit c960171, which adds the controller's power row and limits the model's trim row to tt and ss_hot, gave the same figures and took 52.9 minutes. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures.
+- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The next run, on commit c960171, which adds the controller's power row and limits the model's trim row to tt and ss_hot, gave the same figures and took 52.9 minutes. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures. The clean-clone run on commit a6f2c47, which judges the ±4 mV decisions right after the input has stepped to each tap, gave the same figures in every other row, and took 68.1 minutes on a slower machine, on which the run on 10d5b03 before it took 70.6 minutes.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | Wrong codes on a 160-sample ramp | 0 | not run | not run | 0 | 0 at every corner | — | CI, `ramp` | met |
 | Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | 58 in every sample | CI, `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 3, in 9 of 20 samples (worst 3 at ff_cold) | CI, `trim_mismatch` | missed, pending |
+| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 4, in 15 of 20 samples (worst 4 at ss_hot) | CI on a6f2c47, `trim_mismatch` | missed, pending |
 | Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
 | Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.917 ns (ss_cold), 1.813 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run of the earlier trim weights | met |
 | Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.115 mV (ss_cold), 0.127 mV (ss_hot) | — | CI, `kickback` | met |

@@ -51,13 +51,13 @@ Calibration holds for the temperature at which it ran. The trim's value drifts w
 
 ## Results
 
-Rows of the specification, with their limits, from the clean-clone CI run on commit 16ed7be. Every converter bench in it simulated the extraction of the drawn slices, with the ladder, clock buffer and controller as schematic. Model figures come from the `model` bench in the same run, on the schematic slices.
+Rows of the specification, with their limits, from the clean-clone CI run on commit 16ed7be, except the ±4 mV decisions, which come from the run on a6f2c47. That run gave the same figures in every other row. Every converter bench in it simulated the extraction of the drawn slices, with the ladder, clock buffer and controller as schematic. Model figures come from the `model` bench in the same run, on the schematic slices.
 
 | Row | Limit | Typical | Worst corner | Mismatch (5 seeds a corner) | Source and run | State |
 |---|---|---|---|---|---|---|
 | Wrong codes on a 160-sample ramp | 0 | 0 | 0 at every corner | | extracted, CI `ramp` | met |
 | Calibration cycles from reset release | at most 64 | 58 | 58 | 58 in every sample | extracted, CI `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV of each tap after calibration | 0 | | | 0 to 3, in 9 of 20 samples (3 at ff_cold) | extracted, CI `trim_mismatch` | missed |
+| Wrong decisions at ±4 mV of each tap after calibration, the input stepped to the tap 2.5 ns before | 0 | | | 0 to 4, in 15 of 20 samples (4 at ss_hot) | extracted, clean-clone CI run on a6f2c47, `trim_mismatch` | missed |
 | Clock-to-output at 5 mV, slice at tap 1 | at most 2.0 ns | | 1.917 ns (ss_cold) | | extracted, CI `slice_delay` | met |
 | Kickback on taps 4 and 5 at the next edge | at most 2.0 mV | | 0.127 mV (ss_hot) | | extracted, CI `kickback` | met |
 | Supply power at 200 MS/s | at most 1.2 mW | 1.553 mW | | | extracted, CI `ramp` | missed |

@@ -147,7 +147,18 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **CI ran past 60 minutes on a slower machine.** The clean-clone CI run on 10d5b03 took 70.6 minutes, and its fault runs shared the machine with seven scratch runs of `trim_mismatch` for their last 11 minutes. Its sign-off of the converter took 3331 s against 2626 s for the same benches on c960171, and every bench was about a quarter slower: `ramp` 23.0 to 24.5 minutes a corner and `trim_mismatch` 13.0 to 14.7 minutes a sample, under full load. `trim_mismatch` took 64% of the CPU time, and its row judges only the decisions 4 mV either side of each tap. It now runs those 14 decisions and a 458 ns transient, in place of 56 decisions and 668 ns, which takes a sample from about 14.3 to 10.2 minutes under load (scratch `signoff sim` at tt, five samples). The decisions at 1 mV to 3 mV moved to `make trim_margins`, which runs the former schedule on the studies configuration with the same samples. Its two samples at tt gave the same codes and counts as the CI run on 10d5b03 (scratch `signoff sim`, samples 1 and 2). The body of the deck is shared by both schedules (`benches/trim_decisions.spice`), and the generated stimulus carries its own `.tran` line.
 
-The shorter schedule changes what precedes each judged decision. Before, a slice's ±4 mV pair came after six decisions at its own tap, 30 ns after the input had stepped to it. Now the +4 mV decision comes one falling edge (2.5 ns) after the input steps 100 mV up from the tap below. At tt the wrong decisions over the five samples went from 0, 1, 0, 0, 0 to 0, 0, 0, 1, 2 (scratch `signoff sim`, extracted slices), and every new miss is at +4 mV, where the same slices already missed +3 mV after a settled input. So a step of the input moves the threshold by up to about 1 mV more than a settled input does. Its cause was not studied. The row is judged on the shorter schedule from now on, because an input that has just moved by an LSB is the normal case in conversion. `make trim_margins` still gives the settled figures.
+The shorter schedule changes what precedes each judged decision. Before, a slice's ±4 mV pair came after six decisions at its own tap, 30 ns after the input had stepped to it. Now the +4 mV decision of slices 2 to 7 comes one falling edge (2.5 ns) after the input steps 100 mV up from the tap below. The clean-clone CI run on a6f2c47 gave these wrong decisions, seeds 1 to 5, against the settled schedule's figures from the run on 10d5b03:
+
+| Corner | Input stepped 2.5 ns before (a6f2c47) | Input settled for 30 ns (10d5b03) |
+|---|---|---|
+| tt | 0, 0, 0, 1, 2 | 0, 1, 0, 0, 0 |
+| ss_cold | 3, 1, 2, 1, 3 | 0, 1, 1, 1, 1 |
+| ss_hot | 2, 1, 0, 4, 1 | 0, 0, 0, 0, 0 |
+| ff_cold | 3, 1, 3, 0, 1 | 3, 2, 3, 1, 0 |
+
+Of the 29 misses on a6f2c47, 26 are at +4 mV (slice 7 in 8 samples). With a settled input, 15 of those 29 slices and signs already missed at 3 mV, and the other 14 did not. So an input that has just stepped up 100 mV moves a slice's threshold up by 1 mV or more. Its cause was not studied. The row is judged on the shorter schedule from now on, because an input that has just moved by an LSB is the normal case in conversion, and `make trim_margins` still gives the settled figures. No other figure of the sign-off changed between the two runs.
+
+**CI still runs past 60 minutes on this machine.** The clean-clone run on a6f2c47 took 68.1 minutes, and seven scratch ngspice runs shared the machine with its fault runs for about 6 minutes. Its sign-off of the converter took 3057 s, against 3331 s on 10d5b03. Every bench ran about a tenth slower than in that run (`ramp` 25.1 to 27.3 minutes a corner, `model` 7.2 to 7.5 minutes a corner), and `trim_mismatch` took 10.1 to 11.6 minutes a sample. The faults took 880 s, because the model fault reruns the model bench at tt and then at ss_hot, one after the other, while the other cores stand idle. Simulator settings were tried on the first 100 ns of `trim_mismatch` at tt, seed 1 (the CI run's deck, alone on the machine): 142.6 s as it is, 118.0 s with `reltol=2e-3`, 145.9 s with `trtol=20`, 147.3 s with a 500 ps step limit and 176.9 s with `method=gear`. Only the looser `reltol` saves time, and it allows 2 mV of error on a 1 V node, which is half the margin that the row judges, so none of them was taken.
 
 ## Model
 
