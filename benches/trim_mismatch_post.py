@@ -27,6 +27,29 @@ def offset_before_trim_mv(code, sign, step_mv):
     return -shift if sign else shift
 
 
+# The input is read just before each decision's edge, where it has settled from the
+# step at the falling edge and the slices have not kicked it yet.
+INPUT_READ_BEFORE_EDGE = 0.3e-9
+TAP_WINDOW = 0.020
+PAIR_WINDOW = 1.5e-3
+
+
+def check_stimulus(time, vin, slots, edges):
+    """The record's input must follow the schedule: near the scheduled tap at each
+    decision, and stepping by the scheduled offset between decisions at one tap."""
+    levels = [wf.value_at(time, vin, edge - INPUT_READ_BEFORE_EDGE) for edge in edges[:len(slots)]]
+    for (slot, number, offset, _), level in zip(slots, levels):
+        nominal = wf.TAPS[number - 1] + offset * 1e-3
+        if abs(level - nominal) > TAP_WINDOW:
+            raise wf.MeasureError(f"decision {slot}: VIN is {level:.4f} V where the schedule puts "
+                                  f"{nominal:.4f} V (slice {number}, {offset:+d} mV)")
+    for (slot, number, offset, _), (_, later_number, later_offset, _), level, later in zip(
+            slots, slots[1:], levels, levels[1:]):
+        if number == later_number and abs((later - level) - (later_offset - offset) * 1e-3) > PAIR_WINDOW:
+            raise wf.MeasureError(f"decisions {slot} and {slot + 1}: VIN stepped {(later - level) * 1e3:+.2f} mV "
+                                  f"where the schedule steps {later_offset - offset:+d} mV")
+
+
 def measure(folder, schedule_name="judged"):
     vdd = wf.corner_vdd()
     table = wf.read_table(os.path.join(folder, "trim.dat"), SIGNALS)
@@ -43,6 +66,7 @@ def measure(folder, schedule_name="judged"):
     edges = wf.sample_edges(time, table["v(clk)"], vdd, trim_schedule.FIRST_EDGE - 1e-9, len(slots))
     plan = [(edges[slot], edges[slot + 1] - edges[slot], number - 1, expected)
             for slot, number, _, expected in slots]
+    check_stimulus(time, table["v(vin)"], slots, edges)
     results = wf.decisions(time, [table[name] for name in OUTPUTS], plan, vdd)
     sizes = sorted({abs(offset) for _, _, offset, _ in slots})
     if 4 not in sizes:

@@ -96,14 +96,19 @@ def clock_level(t):
     return 0.0
 
 
-def write_record(folder, name, wrong=(), stop_ns=None):
-    """A converter that decides every scheduled slot right, except the (slice, offset) pairs in wrong."""
+def write_record(folder, name, wrong=(), stop_ns=None, input_of=None):
+    """A converter that decides every scheduled slot right, except the (slice, offset) pairs in wrong.
+
+    input_of maps (slice, offset in mV) to VIN in volts; by default the tap plus the offset.
+    """
     slots = trim_schedule.schedule(name)
     stop = (stop_ns or trim_schedule.stop_ns(name)) * 1e-9
-    outputs = {}
+    input_of = input_of or (lambda number, offset: wf.TAPS[number - 1] + offset * 1e-3)
+    outputs, inputs = {}, {}
     for slot, number, offset, expected in slots:
         level = 1 - expected if (number, offset) in wrong else expected
         outputs[slot] = (number, level)
+        inputs[slot] = input_of(number, offset)
     columns = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(vin)"] + post.OUTPUTS + wf.TRIM_LINES
     lines = [" ".join(columns)]
     for index in range(int(round(stop / GRID)) + 1):
@@ -113,7 +118,9 @@ def write_record(folder, name, wrong=(), stop_ns=None):
         if slot in outputs:
             number, level = outputs[slot]
             outs[number - 1] = VDD * level
-        row = [t, clock_level(t), VDD if t > 10e-9 else 0.0, VDD if t > 299.9e-9 else 0.0, 0.9]
+        # Input steps at the falling edge before each decision
+        input_slot = min(max(int((t - trim_schedule.FIRST_EDGE + PERIOD / 2) // PERIOD), 0), len(slots) - 1)
+        row = [t, clock_level(t), VDD if t > 10e-9 else 0.0, VDD if t > 299.9e-9 else 0.0, inputs[input_slot]]
         row += outs + [0.0] * len(wf.TRIM_LINES)
         lines.append(" ".join(f"{value:.6e}" for value in row))
     (folder / "trim.dat").write_text("\n".join(lines) + "\n")
@@ -181,3 +188,31 @@ def test_record_cut_before_the_last_decision_fails(tmp_path, capsys, monkeypatch
     write_record(tmp_path, "judged", stop_ns=440)
     with pytest.raises(wf.MeasureError):
         figures_of(tmp_path, "judged", capsys, monkeypatch)
+
+
+def test_margins_record_read_as_judged_fails(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "margins")
+    with pytest.raises(wf.MeasureError):
+        figures_of(tmp_path, "judged", capsys, monkeypatch)
+
+
+@pytest.mark.parametrize("input_of", [
+    lambda number, offset: wf.TAPS[number % 7] + offset * 1e-3,
+    lambda number, offset: wf.TAPS[number - 1] - offset * 1e-3,
+    lambda number, offset: wf.TAPS[number - 1] + 2 * offset * 1e-3,
+])
+def test_input_off_the_schedule_fails(tmp_path, capsys, monkeypatch, input_of):
+    write_record(tmp_path, "judged", input_of=input_of)
+    with pytest.raises(wf.MeasureError):
+        figures_of(tmp_path, "judged", capsys, monkeypatch)
+
+
+def test_margins_offset_of_twice_the_size_fails(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "margins", input_of=lambda number, offset: wf.TAPS[number - 1] + 2 * offset * 1e-3)
+    with pytest.raises(wf.MeasureError):
+        figures_of(tmp_path, "margins", capsys, monkeypatch)
+
+
+def test_input_a_few_mv_off_the_tap_passes(tmp_path, capsys, monkeypatch):
+    write_record(tmp_path, "judged", input_of=lambda number, offset: wf.TAPS[number - 1] + 0.006 + offset * 1e-3)
+    assert figures_of(tmp_path, "judged", capsys, monkeypatch)["wrong_decisions"] == 0

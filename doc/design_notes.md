@@ -145,7 +145,7 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **The extracted converter benches were too slow for the CI budget.** With the drawn slices, `ramp` took 29 minutes a corner and `trim_mismatch` 17.5 minutes a sample under full load, and a clean-clone CI run took 62.5 minutes. The sign-off configurations now run ngspice with KLU (`option klu` in their `[spice]` init), which took `kickback` at ss_cold from 471 s to 315 s with the same figure (0.231 mV) and left the trim search's figures unchanged. The trim search's own ngspice keeps the default solver, because in a scratch search of slices 4 to 6 at ff_cold KLU stopped the 89th transient with a timestep error that the default solver, given the same commands, did not meet.
 
-**CI ran past 60 minutes on a slower machine.** The clean-clone CI run on 10d5b03 took 70.6 minutes, and its fault runs shared the machine with seven scratch runs of `trim_mismatch` for their last 11 minutes. Its sign-off of the converter took 3331 s against 2626 s for the same benches on c960171, and every bench was about a quarter slower: `ramp` 23.0 to 24.5 minutes a corner and `trim_mismatch` 13.0 to 14.7 minutes a sample, under full load. `trim_mismatch` took 64% of the CPU time, and its row judges only the decisions 4 mV either side of each tap. It now runs those 14 decisions and a 458 ns transient, in place of 56 decisions and 668 ns, which takes a sample from about 14.3 to 10.2 minutes under load (scratch `signoff sim` at tt, five samples). The decisions at 1 mV to 3 mV moved to `make trim_margins`, which runs the former schedule on the studies configuration with the same samples. Its two samples at tt gave the same codes and counts as the CI run on 10d5b03 (scratch `signoff sim`, samples 1 and 2). The body of the deck is shared by both schedules (`benches/trim_decisions.spice`), and the generated stimulus carries its own `.tran` line.
+**CI ran past 60 minutes on a slower machine.** The clean-clone CI run on 10d5b03 took 70.6 minutes, and its fault runs shared the machine with seven scratch runs of `trim_mismatch` for their last 11 minutes. Its sign-off of the converter took 3331 s against 2626 s for the same benches on c960171, and every bench was about a quarter slower: `ramp` 23.0 to 24.5 minutes a corner and `trim_mismatch` 13.0 to 14.7 minutes a sample, under full load. `trim_mismatch` took 64% of the CPU time, and its row judges only the decisions 4 mV either side of each tap. It now runs those 14 decisions and a 458 ns transient, in place of 56 decisions and 668 ns, which takes a sample from about 14.3 to 10.2 minutes under load (scratch `signoff sim` at tt, five samples). The decisions at 1 mV to 3 mV moved to `make trim_margins`, which runs the former schedule on the studies configuration with the same samples. Its two samples at tt gave the same codes and counts as the CI run on 10d5b03 (scratch `signoff sim`, samples 1 and 2). The body of the deck is shared by both schedules (`benches/trim_decisions.spice`), and the generated stimulus carries its own `.tran` line. With two schedules a record could be read against the wrong one and still give a count, so the measurement now checks that VIN lies within 20 mV of the scheduled tap before each decision and steps by the scheduled offset, within 1.5 mV, between the decisions at one tap. The 20 records of the CI run on a6f2c47 lie within 2.3 mV and 0.7 mV of those, and give the same figures with the check.
 
 The shorter schedule changes what precedes each judged decision. Before, a slice's ±4 mV pair came after six decisions at its own tap, 30 ns after the input had stepped to it. Now the +4 mV decision of slices 2 to 7 comes one falling edge (2.5 ns) after the input steps 100 mV up from the tap below. The clean-clone CI run on a6f2c47 gave these wrong decisions, seeds 1 to 5, against the settled schedule's figures from the run on 10d5b03:
 
