@@ -158,7 +158,7 @@ The shorter schedule changes what precedes each judged decision. Before, a slice
 
 Of the 29 misses on a6f2c47, 26 are at +4 mV (slice 7 in 8 samples). With a settled input, 15 of those 29 slices and signs already missed at 3 mV, and the other 14 did not. So an input that has just stepped up 100 mV moves a slice's threshold up by 1 mV or more. Its cause was not studied. The row is judged on the shorter schedule from now on, because an input that has just moved by an LSB is the normal case in conversion, and `make trim_margins` still gives the settled figures. No other figure of the sign-off changed between the two runs.
 
-**CI still runs past 60 minutes on this machine.** The clean-clone run on a6f2c47 took 68.1 minutes, and seven scratch ngspice runs shared the machine with its fault runs for about 6 minutes. Its sign-off of the converter took 3057 s, against 3331 s on 10d5b03. Every bench ran about a tenth slower than in that run (`ramp` 25.1 to 27.3 minutes a corner, `model` 7.2 to 7.5 minutes a corner), and `trim_mismatch` took 10.1 to 11.6 minutes a sample. The faults took 880 s, because the model fault reruns the model bench at tt and then at ss_hot, one after the other, while the other cores stand idle. Simulator settings were tried on the first 100 ns of `trim_mismatch` at tt, seed 1 (the CI run's deck, alone on the machine): 142.6 s as it is, 118.0 s with `reltol=2e-3`, 145.9 s with `trtol=20`, 147.3 s with a 500 ps step limit and 176.9 s with `method=gear`. Only the looser `reltol` saves time, and it allows 2 mV of error on a 1 V node, which is half the margin that the row judges, so none of them was taken.
+**CI still runs past 60 minutes on this machine.** The clean-clone run on a6f2c47 took 68.1 minutes, and seven scratch ngspice runs shared the machine with its fault runs for about 6 minutes. Its sign-off of the converter took 3057 s, against 3331 s on 10d5b03. Every bench ran about a tenth slower than in that run (`ramp` 25.1 to 27.3 minutes a corner, `model` 7.2 to 7.5 minutes a corner), and `trim_mismatch` took 10.1 to 11.6 minutes a sample. The faults took 880 s, because the model fault reruns the model bench at tt and then at ss_hot, one after the other, while the other cores stand idle. Simulator settings were tried on the first 100 ns of `trim_mismatch` at tt, seed 1 (the CI run's deck, alone on the machine): 142.6 s as it is, 118.0 s with `reltol=2e-3`, 145.9 s with `trtol=20`, 147.3 s with a 500 ps step limit and 176.9 s with `method=gear`. Only the looser `reltol` saves time, and it allows 2 mV of error on a 1 V node, which is half the margin that the row judges, so none of them was taken. The clean-clone run on 86f6297, which adds the input check to the measurement, gave the same figures as the run on a6f2c47 and took 75.0 minutes on a quiet machine (sign-off 3439 s, faults 904 s), with every bench slower again (`ramp` 26.5 to 29.0 minutes a corner, `trim_mismatch` 10.4 to 12.6 minutes a sample).
 
 ## Model
 
