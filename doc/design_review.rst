@@ -6,6 +6,7 @@ and the specification. Each finding below has a failing case worked by hand, the
 plan took, and the test or run that covers it. The state says what has been run in this
 repository so far. Findings S1 to S4 come from the second reading, and T1 to T5 from a
 review of the plan as revised after the first cut, with the first cut's netlists and figures.
+C1 was found by simulating the drawn slices with the converter's own clock.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,9 @@ review of the plan as revised after the first cut, with the first cut's netlists
        (about 11 minutes a sample there) and the 1 mV to 3 mV decisions moved to
        ``make trim_margins``. The run on a6f2c47 then took 68.1 minutes on that machine, 15 of
        them in the model fault, so the 60-minute limit is not met there
+   * - C1
+     - ss_cold. wf_clkbuf gives CLKC a 343 ps rise, and slice 7 takes 2.27 ns at 5 mV.
+     - high
+     - A faster clock buffer
+     - a scratch run of the seven drawn slices with wf_clkbuf at ss_cold
+     - open

@@ -28,14 +28,14 @@ Runs named in the table:
 | Wrong codes on a 160-sample ramp | 0 | not run | not run | 0 | 0 at every corner | — | CI, `ramp` | met |
 | Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | 58 in every sample | CI, `ramp`, `trim_mismatch` | met |
 | Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 4, in 15 of 20 samples (worst 4 at ss_hot) | CI on a6f2c47, `trim_mismatch` | missed, pending |
-| Clock-to-output at 5 mV, slice alone on a 2 kohm tap | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
-| Clock-to-output at 5 mV, slice 1 on the ladder | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.917 ns (ss_cold), 1.813 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run of the earlier trim weights | met |
+| Clock-to-output at 5 mV, slice 1 alone on a 2 kohm tap, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
+| Clock-to-output at 5 mV, slice 1 on the ladder, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.917 ns (ss_cold), 1.813 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run of the earlier trim weights | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
 | Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.115 mV (ss_cold), 0.127 mV (ss_hot) | — | CI, `kickback` | met |
 | Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.553 mW | — | — | CI, `ramp`, tt | missed, pending |
 | Unknown controller outputs after reset | 0 | 0 | — | — | — | — | CI, `ctrl_reset` (Icarus) | met |
 | Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.287 V (ff_cold) | — | CI, `stress` | missed, pending |
-| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | met |
-| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV | 19.8 mV (ff_cold) | — | CI, `trim` | missed, pending |
+| Largest trim step between adjacent codes, slices 1 and 7, on 6 of the 15 steps of each sign with CLKC driven from an ideal 100 ps edge | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | failing: slice 7 exceeds 3 mV at ss_cold and ss_hot with the clock from wf_clkbuf |
+| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV, CLKC driven from an ideal 100 ps edge, not by wf_clkbuf as in the converter | 19.8 mV (ff_cold), with the same ideal edge | — | CI, `trim` | missed, pending |
 | Model clock-to-output against the schematic slices at 5 mV | within 15% | 1.04% | 4.94% (ff_cold) | — | — | — | CI, `model` | met |
 | Model clock-to-output against the schematic slices at 50 mV | within 15% | 1.01% | 2.09% (ss_cold) | — | — | — | CI, `model` | met |
 | SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at tt (19.60 dB at ff_cold), offsets of 5 mV rms calibrated | CI, `model` | met |

@@ -31,7 +31,7 @@ The clock-to-output time grows as the input approaches a tap, roughly with the l
 | ss_hot | 1.96 ns | 1.61 ns | 1.02 ns |
 | ff_cold | 2.61 ns | 1.29 ns | 0.56 ns |
 
-At ff_cold the middle taps (2 to 5) are the slowest at small overdrive, and at 2 mV some decisions take longer than the cycle. A decision that has not set the latch by about 0.3 ns after CLK falls leaves the previous code on that bit. The extracted slice at tap 1 meets the specification's 2.0 ns at 5 mV at ss, 1.62 V (1.917 ns at 0 C and 1.813 ns at 85 C, CI `slice_delay`).
+At ff_cold the middle taps (2 to 5) are the slowest at small overdrive, and at 2 mV some decisions take longer than the cycle. A decision that has not set the latch by about 0.3 ns after CLK falls leaves the previous code on that bit. With CLKC driven from an ideal 100 ps edge, the extracted slice at tap 1 meets the specification's 2.0 ns at 5 mV at ss, 1.62 V (1.917 ns at 0 C and 1.813 ns at 85 C, CI `slice_delay`), but with the clock from wf_clkbuf, as in the converter, slice 7 fails it at ss_cold.
 
 The controller's timing in the stock flow (`ctrl_flow`, slow and fast corners with a 5% derate) assumes the following at the macro's pins.
 
@@ -58,11 +58,11 @@ Rows of the specification, with their limits, from the clean-clone CI run on com
 | Wrong codes on a 160-sample ramp | 0 | 0 | 0 at every corner | | extracted, CI `ramp` | met |
 | Calibration cycles from reset release | at most 64 | 58 | 58 | 58 in every sample | extracted, CI `ramp`, `trim_mismatch` | met |
 | Wrong decisions at ±4 mV of each tap after calibration, the input stepped to the tap 2.5 ns before | 0 | | | 0 to 4, in 15 of 20 samples (4 at ss_hot) | extracted, clean-clone CI run on a6f2c47, `trim_mismatch` | missed |
-| Clock-to-output at 5 mV, slice at tap 1 | at most 2.0 ns | | 1.917 ns (ss_cold) | | extracted, CI `slice_delay` | met |
+| Clock-to-output at 5 mV, slice at tap 1, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | | 1.917 ns (ss_cold) | | extracted, CI `slice_delay` | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
 | Kickback on taps 4 and 5 at the next edge | at most 2.0 mV | | 0.127 mV (ss_hot) | | extracted, CI `kickback` | met |
 | Supply power at 200 MS/s | at most 1.2 mW | 1.553 mW | | | extracted, CI `ramp` | missed |
-| Largest trim step between adjacent codes, slices 1 and 7 | at most 3 mV | 2.42 mV | 2.54 mV (ff_cold) | | extracted, CI `trim` | met |
-| Smallest trim range each way, slices 1 and 7 | at least 40 mV | 22.0 mV | 19.8 mV (ff_cold) | | extracted, CI `trim` | missed |
+| Largest trim step between adjacent codes, slices 1 and 7, on 6 of the 15 steps of each sign with CLKC driven from an ideal 100 ps edge | at most 3 mV | 2.42 mV | 2.54 mV (ff_cold) | | extracted, CI `trim` | failing: slice 7 exceeds 3 mV at ss_cold and ss_hot with the clock from wf_clkbuf |
+| Smallest trim range each way, slices 1 and 7 | at least 40 mV | 22.0 mV, CLKC driven from an ideal 100 ps edge, not by wf_clkbuf as in the converter | 19.8 mV (ff_cold), with the same ideal edge | | extracted, CI `trim` | missed |
 | Largest voltage across two terminals of a slice device | at most 1.98 V | | 2.287 V (ff_cold) | | extracted, CI `stress` | missed |
 | Model against schematic, clock-to-output at 5 mV | within 15% | 1.04% | 4.94% (ff_cold); 2.26% ss_cold, 1.52% ss_hot | | model and schematic, CI `model` | met |
 | Model against schematic, clock-to-output at 50 mV | within 15% | 1.01% | 2.09% (ss_cold); 1.28% ss_hot, 1.71% ff_cold | | model and schematic, CI `model` | met |

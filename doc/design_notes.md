@@ -103,6 +103,8 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
 
+**Slice 7 misses clock-to-output with the converter's own clock edge.** The clock-to-output and trim benches drove CLKC from a 50 ohm source with 100 ps edges and timed slice 1 only. In a scratch run of all seven drawn slices on the ladder, with CLKC from wf_clkbuf, its 50 fF wire, each slice's input from its own 50 ohm source and every code at +3, CLKC rose in 343 ps (10% to 90%) at ss_cold. Slice 7 then took 2.266 ns to a falling output and 2.003 ns to a rising one, 5 mV beyond trip points that lay 4.8 mV apart, against 1.848 ns, 1.555 ns and 1.9 mV with the ideal edge. The buffer was sized for a slice clock input of 11 fF, while the drawn slice's CLKC carries 18 um of gate and 14 fF of wiring, so CLKC rises too slowly for the cascodes at tap 7, where the cascode must rise well above the tap before it conducts.
+
 **An nfet_01v8 bin stops ngspice.** Widths of 5 um to 7 um at L=0.15 fall in a bin whose u0 goes negative at ss, 85 C and at ff, 0 C, which ends the simulation with a fatal parameter check. Every nfet finger is kept below 5 um.
 
 **A `{vdd/2}` threshold in a control-block `meas` reads the node vdd.** It fails where that node is not saved. The kickback deck uses `@vdd[dc]/2`.
