@@ -61,11 +61,11 @@ test: cosim
 ramp: cosim layout
 	signoff sim $(CONFIG) ramp --corner tt
 
-# Trim search of every slice at the four corners
+# Trim search of every slice at the four corners, after lead-in decisions from below and from above
 .PHONY: trim_all cross_temperature
 
 trim_all: layout
-	TRIM_SLICES="1 2 3 4 5 6 7" signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/trim_all
+	TRIM_SLICES="1 2 3 4 5 6 7" TRIM_LEADS="below above" signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/trim_all
 
 # Trim codes found at 0 C applied at 85 C and the reverse, with mismatch
 cross_temperature:

@@ -13,7 +13,8 @@ import wfmeasure as wf
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LIMITS = os.path.join(ROOT, "signoff", "wispflash.limits.toml")
 SEEDS = os.path.join(ROOT, "tests", "cases", "cross_temperature_seeds.txt")
-CELLS = [os.path.join(ROOT, "cells", name) for name in ("wf_slice.spice", "wf_slices.spice", "wf_ladder.spice")]
+CELLS = [os.path.join(ROOT, "cells", name)
+         for name in ("wf_slice.spice", "wf_slices.spice", "wf_ladder.spice", "wf_clkbuf.spice")]
 SLICES = list(range(1, 8))
 COLD, HOT = 0, 85
 LIMIT_MV = 4.0

@@ -19,11 +19,12 @@ xs vdd 0 vin tap1 clkc cal_en trim_s trim_m3 trim_m2 trim_m1 trim_m0 out wf_slic
 xload out 0 0 vddd vddd load sky130_fd_sc_hd__inv_1
 
 * Clock through the clock buffer, rising at 2.5 ns and every 5 ns after
-* The other six slices and the CLKC wire are a fixed load of 116 fF.
+* The other six slices and the CLKC wire are a fixed load of 278 fF: each drawn
+* slice takes 75 fC from CLKC on an edge at ff_cold (38 fF), and the wire is 50 fF.
 vclk clksource 0 pulse(0 {vdd} 2.45n 100p 100p 2.4n 5n)
 rclk clksource clk 50
 xclk vdd 0 clk clkc wf_clkbuf
-cclkc clkc 0 116f
+cclkc clkc 0 278f
 
 * Input, swinging across the whole range while the slice resets
 * The last four cycles sit 5 mV either side of the tap, where the latch is slowest.

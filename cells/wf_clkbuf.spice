@@ -2,15 +2,19 @@
 
 .subckt wf_clkbuf VDD VSS CLK CLKC
 
+* The load is seven drawn slices (18 um of gate and 14 fF of wiring each) and the
+* 50 fF CLKC wire. Both edges count at the top tap: the rising edge sets when its
+* cascodes conduct, and the falling edge how much of the low phase is left to
+* precharge DP and DN. nfet fingers stay below 5 um, because the PDK's 5 um to 7 um
+* nfet bin at 0.15 um length fails its parameter check at ss, 85 C and at ff, 0 C.
+
 * Input inverter
-xn1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16        $ stage effort about 3 into the output inverter
-xp1 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76   $ 2.4x the nfet for equal edges
+xn1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16      $ turns xp2 on within the CLK pin's edge
+xp1 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74    $ turns xn2 on as fast, for the falling edge
 
 * Output inverter
-* Both nfets stay below 5 um, because the PDK's 5 um to 7 um nfet bin at
-* 0.15 um length fails its parameter check at ss, 85 C and at ff, 0 C.
-xn2 CLKC CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76  $ CLKC within 0.25 ns at ss, 85 C up to 25 fF a slice
-xp2 CLKC CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16    $ 2.9x the nfet for equal edges at ss
+xn2 CLKC CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ CLKC falls in about 0.1 ns at tt, so the reset phase keeps its length
+xp2 CLKC CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74   $ CLKC rises in 0.15 ns at ss_cold, where 0.34 ns slowed tap 7 by 0.4 ns
 
 * Internal wire, a 10 um local met1 run
 cw1 CLKB VSS 2f

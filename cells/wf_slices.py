@@ -12,12 +12,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 # from tap 1 to tap 7. No tap has a DP/DN load, because a load stopped tap 7's
 # latch at ff_cold. The reservoir keeps about equal the charge that VS takes
 # before the pair cuts off; tap 1's is 2.0, not 1.5, because at 1.5 the pair cut
-# off with the drawn DP and DN still at 0.75 V (ss_cold). The kick widths were
+# off with the drawn DP and DN still at 0.75 V (ss_cold). Tap 2's is 1.2, not 0.9,
+# because at 0.9 the side that carries the whole trim at code -15 released the latch
+# 2.09 ns after CLKC at ss_cold, while 1.5 gave 1.91 ns at code -0. The kick widths were
 # trimmed on the calibration-to-conversion threshold difference at tt and ss_hot
 # with the comparator before it was enlarged for the drawn slice.
 TAPS = {
     1: {"unit": 1.0, "load": 0, "reservoir": 2.0, "kick": 0.8},
-    2: {"unit": 0.87, "load": 0, "reservoir": 0.9, "kick": 1.4},
+    2: {"unit": 0.87, "load": 0, "reservoir": 1.2, "kick": 1.4},
     3: {"unit": 0.75, "load": 0, "reservoir": 0.65, "kick": 2.66},
     4: {"unit": 0.65, "load": 0, "reservoir": 0.48, "kick": 3.9},
     5: {"unit": 0.56, "load": 0, "reservoir": 0.38, "kick": 4.1},

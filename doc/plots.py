@@ -174,11 +174,17 @@ def model_tcq(terms, overdrive_mv):
     return a + b * math.log(1 + c / overdrive_mv)
 
 
-def read_trim(path):
-    """Thresholds of each slice as {slice: [(code, threshold_mv)]}, codes as the bench names them."""
+def read_trim(path, lead="below"):
+    """Thresholds of each slice as {slice: [(code, threshold_mv)]}, codes as the bench names them.
+
+    Where the table has a lead column, only the searches after a lead-in from that
+    direction are taken.
+    """
     rows, _ = read_csv(path, ["slice", "code", "threshold_mv"])
     table = {}
     for line, row in rows:
+        if row.get("lead", lead) != lead:
+            continue
         code = row["code"]
         if code[:1] not in "+-" or not code[1:].isdigit() or int(code[1:]) > 15:
             raise PlotError(f"{path}: line {line}: code '{code}' is not a sign and 0 to 15")
@@ -331,6 +337,8 @@ def draw_trim_transfer(run, out):
         for slice_number in TRIM_SLICES:
             if len(table.get(slice_number, [])) < 2:
                 raise PlotError(f"{path}: fewer than two codes of slice {slice_number}")
+        if not table:
+            raise PlotError(f"{path}: no search after a lead-in from below")
         data[corner] = table
 
     figure, axes = new_figure(columns=len(TRIM_SLICES))

@@ -143,6 +143,13 @@ def test_code_positions_keep_sign_of_zero():
     assert plots.code_position("-15") == -15.5
 
 
+def test_trim_takes_the_lead_in_from_below(tmp_path):
+    text = "lead,slice,code,threshold_mv\nbelow,1,+0,0.72\nabove,1,+0,0.31\nbelow,1,-0,-1.29\nabove,1,-0,-1.8\n"
+    table = plots.read_trim(write(tmp_path / "trim.csv", text))
+    assert table == {1: [("+0", 0.72), ("-0", -1.29)]}
+    assert plots.read_trim(str(tmp_path / "trim.csv"), lead="above") == {1: [("+0", 0.31), ("-0", -1.8)]}
+
+
 @pytest.mark.parametrize("text", [
     "",
     "slice,code,threshold_mv\n",

@@ -182,9 +182,9 @@ def test_search_recovers_each_slice_threshold_from_its_tap(kick):
     for n in (1, 7):
         figures = trim.slice_figures(thresholds[n])
         assert figures["threshold"] == pytest.approx(0.7 * n, abs=0.02)
-        assert figures["step"] == pytest.approx(2.5, abs=0.05)
-        assert figures["range_down"] == pytest.approx(38.75, abs=0.05)
-        assert thresholds[n][(1, 8)] - thresholds[n][(1, 7)] == pytest.approx(2.5e-3, abs=5e-5)
+        assert figures["step"] == pytest.approx(2.5, abs=2e3 * trim.RESOLUTION)
+        assert figures["range_down"] == pytest.approx(38.75, abs=2e3 * trim.RESOLUTION)
+        assert thresholds[n][(1, 8)] - thresholds[n][(1, 7)] == pytest.approx(2.5e-3, abs=2 * trim.RESOLUTION)
 
 
 def test_search_fails_when_the_lead_in_cycle_is_not_low():
@@ -328,3 +328,129 @@ def test_one_bias_level_feeds_every_slice():
 def test_unknown_bias_port_fails():
     with pytest.raises(wf.MeasureError):
         trim.bias_lines(["VDD", "VSS", "IREF"])
+
+
+# Converter clock and every code
+
+def test_every_code_of_both_signs_is_searched_and_every_adjacent_step_judged():
+    assert len(trim.CODES) == 32 and len(set(trim.CODES)) == 32
+    thresholds = linear(2.0e-3, extra={(0, 11): -1.2e-3, (1, 5): 1.2e-3})
+    figures = trim.slice_figures(thresholds)
+    assert figures["step"] == pytest.approx(3.2)
+    assert figures["over"] == 2
+
+
+def test_superposed_bits_predict_a_composite_code():
+    found = {(1, 0): 0.601, (1, 1): 0.6035, (1, 2): 0.6058, (1, 4): 0.6111}
+    low, high = trim.search_bracket((1, 7), found, 0.6)
+    assert 0.5 * (low + high) == pytest.approx(0.601 + 0.0025 + 0.0048 + 0.0101)
+    assert high - low == pytest.approx(2 * trim.SUPERPOSED_HALF)
+
+
+def test_a_single_bit_code_follows_the_slope():
+    found = {(1, 0): 0.601, (0, 0): 0.598, (1, 1): 0.604}
+    low, high = trim.search_bracket((1, 2), found, 0.6)
+    assert low < 0.607 < high
+    assert high - low > 2 * trim.SUPERPOSED_HALF
+
+
+class FakeAboveSpice(FakeSpice):
+    """The same comparator, read after a lead-in from above: the lead-in cycle is high,
+    and the threshold sits 1 mV lower."""
+
+    def values(self, commands, names):
+        result = super().values(commands, names)
+        for name in names:
+            if name.startswith("lead"):
+                result[name] = 1.8
+            elif name.startswith("decision"):
+                n = int(name[len("decision"):])
+                result[name] = 1.8 if self.sources[f"vbase{n}"] > self.threshold(n) - 1e-3 else 0.0
+        return result
+
+    def threshold(self, n):
+        sign = self.sources.get(f"vsign{n}", 0) > 0.9
+        magnitude = sum(1 << bit for bit in range(4) if self.sources.get(f"vmag{n}_{bit}", 0) > 0.9)
+        return self.taps[n] + 0.7e-3 * n + self.step * trim.units((int(sign), magnitude))
+
+
+def test_search_after_a_lead_in_from_above():
+    taps = {7: 1.1987}
+    thresholds = trim.search(FakeAboveSpice(taps), [7], 1.8, direction="above")
+    figures = trim.slice_figures(thresholds[7])
+    assert figures["threshold"] == pytest.approx(4.9 - 1.0, abs=0.1)
+
+
+def test_search_after_a_lead_in_from_above_that_read_low_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.search(FakeSpice({1: 0.6}), [1], 1.8, direction="above")
+
+
+def test_unknown_lead_in_direction_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.lead_source("sideways")
+    with pytest.raises(wf.MeasureError):
+        trim.search(FakeSpice({1: 0.6}), [1], 1.8, direction="sideways")
+
+
+@pytest.mark.parametrize("text, value", [("50f", 50e-15), ("1.2p", 1.2e-12), ("3e-15", 3e-15), ("2meg", 2e6)])
+def test_spice_numbers(text, value):
+    assert trim.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.spice_number("fifty")
+
+
+ANALOG_WIRES = """.subckt wf_analog VDD VSS VIN CLK
+xclk VDD VSS CLK CLKC wf_clkbuf
+cwvin VIN VSS 50f
+cwclk CLKC VSS 62f $ wire
+.ends wf_analog
+"""
+
+
+def test_wire_loads_are_read_from_the_analog_top(tmp_path):
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(ANALOG_WIRES)
+    assert trim.wire_load("CLKC", str(path)) == pytest.approx(62e-15)
+    assert trim.wire_load("VIN", str(path)) == pytest.approx(50e-15)
+    lines = trim.clock_lines(["VDD", "VSS", "CLK", "CLKC"], str(path))
+    assert "xclk vdd 0 clk clkc wf_clkbuf" in lines and "cwclk clkc 0 6.2e-14" in lines
+
+
+def test_a_missing_or_doubled_wire_load_fails(tmp_path):
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(ANALOG_WIRES.replace("cwclk CLKC VSS 62f $ wire\n", ""))
+    with pytest.raises(wf.MeasureError):
+        trim.wire_load("CLKC", str(path))
+    path.write_text(ANALOG_WIRES + "cwclk2 CLKC VSS 5f\n")
+    with pytest.raises(wf.MeasureError):
+        trim.wire_load("CLKC", str(path))
+
+
+def test_unknown_clock_buffer_port_fails(tmp_path):
+    path = tmp_path / "wf_analog.spice"
+    path.write_text(ANALOG_WIRES)
+    with pytest.raises(wf.MeasureError):
+        trim.clock_lines(["VDD", "VSS", "CLK", "CLKC", "EN"], str(path))
+
+
+def test_deck_holds_every_slice_on_the_clock_buffer(tmp_path):
+    analog = tmp_path / "wf_analog.spice"
+    analog.write_text(ANALOG_WIRES)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(
+        f".subckt wf_slice{n} VDD VSS VIN TAP CLKC CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 OUT\n.ends\n"
+        for n in range(1, 8)) + ".subckt wf_clkbuf VDD VSS CLK CLKC\n.ends\n")
+    slices = {n: (f"wf_slice{n}", {}) for n in range(1, 8)}
+    deck = tmp_path / "trim.sp"
+    trim.write_deck(str(deck), "header.spice", str(cells), [1, 7], slices, direction="above", analog=str(analog))
+    text = deck.read_text()
+    assert all(f" wf_slice{n}" in text for n in range(1, 8))
+    assert "xclk vdd 0 clk clkc wf_clkbuf" in text and "rclk clksource clk 50" in text
+    assert "vbase1 base1 lead dc 0" in text and "vbase7 base7 lead dc 0" in text
+    assert "vbase4 base4 0 dc 0.800" in text
+    assert "0.2n 0.1 3.2n 0.1" in text
+    assert "cwin3 vin3 0 7.143e-15" in text

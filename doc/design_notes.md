@@ -99,11 +99,39 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **Larger units for trim_range (scratch, not kept).** With the weights corrected, the largest step at ff_cold was 2.55 mV at slice 1, 2.19 mV at slice 2, 2.08 mV at slice 6 and 1.77 mV at slice 7, so the units of those taps were raised to 1.08, 1.0, 0.52 and 0.48 to bring each near 2.75 mV. The trim search gave 3.58 mV, 2.81 mV, 3.41 mV and 3.26 mV at ff_cold instead, and 3.51 mV at slice 1 at tt. The step does not scale with the unit, because the capacitors of weight 8 at slice 1 pass 4.5 um and split into two fingers, and slice 7's threshold at code 0 moved from -0.6 mV to +4.1 mV with the heavier DP and DN, which brought back a reversed step. The units were returned to their values in the tap table. The range at slice 7 with the larger unit was 18.4 mV at ff_cold and 25.5 mV at ss_cold.
 
+**Slice 2 missed clock-to-output at code -15.** Once every slice was timed at codes -0, +15 and -15, 5 mV beyond its own trip points, slice 2 took 2.086 ns to a falling output at -15 at ss_cold with the new clock buffer (2.062 ns with the first one), while every other slice stayed below 1.92 ns. At -15 DN carries the whole trim and must win the release, and slice 2's reservoir (0.9) was the smallest against its unit (0.87) of the lower taps. With the reservoir at 1.2 slice 2 gave 1.716 ns at -15 and 1.729 ns at -0, and at 1.5 it gave 1.818 ns and 1.905 ns (scratch `signoff sim` of `slice_delay` at codes -15 and -0, ss_cold, drawn cells). The reservoir of tap 2 is now 1.2, drawn and extracted.
+
 ## Ladder and clock buffer
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
 
-**Slice 7 misses clock-to-output with the converter's own clock edge.** The clock-to-output and trim benches drove CLKC from a 50 ohm source with 100 ps edges and timed slice 1 only. In a scratch run of all seven drawn slices on the ladder, with CLKC from wf_clkbuf, its 50 fF wire, each slice's input from its own 50 ohm source and every code at +3, CLKC rose in 343 ps (10% to 90%) at ss_cold. Slice 7 then took 2.266 ns to a falling output and 2.003 ns to a rising one, 5 mV beyond trip points that lay 4.8 mV apart, against 1.848 ns, 1.555 ns and 1.9 mV with the ideal edge. The buffer was sized for a slice clock input of 11 fF, while the drawn slice's CLKC carries 18 um of gate and 14 fF of wiring, so CLKC rises too slowly for the cascodes at tap 7, where the cascode must rise well above the tap before it conducts.
+**Slice 7 missed clock-to-output and the trim step with the converter's own clock edge.** The clock-to-output bench and the trim search drove CLKC from a 50 ohm source with 100 ps edges, timed slice 1 only, and measured 6 of the 15 steps of each sign. In a scratch run of all seven drawn slices on the ladder, with CLKC from wf_clkbuf and its 50 fF wire, each slice's input from its own 50 ohm source and every code at +3, CLKC rose in 343 ps (10% to 90%) at ss_cold. Slice 7 then took 2.266 ns to a falling output and 2.003 ns to a rising one, 5 mV beyond trip points that lay 4.8 mV apart, against 1.848 ns, 1.555 ns and 1.9 mV with the ideal edge. The buffer had been sized for a slice clock input of 11 fF, while each drawn slice takes 75 fC from CLKC on an edge at ff_cold (38 fF), so CLKC rose too slowly for the cascodes at tap 7, which conduct only once CLKC is well above the tap.
+
+The buffer was sized again by hand, at ss, 1.62 V, 0 C, before any simulation:
+
+| Item | Hand figure | Simulated |
+|---|---|---|
+| CLKC load: seven slices of 38 fF, the 50 fF wire and about 10 fF of the buffer's drains | 330 fF | |
+| Rise wanted, so that tap 7 comes within about 30 ps of the ideal edge | 150 ps | 145 ps (`slice_delay`, ss_cold) |
+| Mean pull-up current over the rise, 330 fF times 1.3 V in 150 ps | 2.9 mA | |
+| Output pfet at 85 uA/um to 117 uA/um (pfet_01v8, ss_cold, Vgs of 1.62 V, Vds of 0.81 V to 1.62 V) | 25 um to 34 um, 35 um taken for CLKB's own edge | |
+| Output nfet at 330 uA/um, for the same current | 9 um, 12 um taken | fall 116 ps |
+| CLKB load: 47 um of gate and the input stage's drains | 70 fF | |
+| Input nfet for CLKB to fall in about 70 ps, and input pfet for it to rise as fast | 4 um and 15 um, 5 um and 12 um taken | |
+| Power at tt: 330 fF on CLKC and 70 fF on CLKB at 1.8 V and 200 MHz | 259 uW | 260 uW (scratch, seven slices, buffer supply alone) |
+
+The variants below were run in the scratch bench above (ss_cold, every code at +3, slice 7's falling output is its slower edge); the widths are those of the input nfet and pfet and the output nfet and pfet.
+
+| Widths (um) | CLKC rise | Slice 7 | Buffer at tt |
+|---|---|---|---|
+| 2, 4.8, 4.8, 14 (the first buffer) | 343 ps | 2.266 ns | 221 uW |
+| 6, 4.8, 4.8, 35 | 144 ps | 1.932 ns | 245 uW |
+| 4.8, 12, 12, 28 | 180 ps | 2.050 ns | 253 uW |
+| 8, 12, 12, 42 | 124 ps | 1.964 ns | 270 uW |
+| 5, 12, 12, 35 (in the design) | 147 ps | 1.872 ns | 260 uW |
+| ideal 100 ps source through 50 ohm | 83 ps | 1.848 ns | |
+
+The rise time alone does not set the figure. The first variant rises as fast as the one in the design but leaves CLKC's falling edge slow, which shortens the reset of DP and DN, and the fastest rise (124 ps) gave 1.964 ns, for a cause that was not studied. Four lead-in cycles in place of one moved the trip points by at most 0.35 mV and the delays by at most 6 ps (scratch). The buffer in the design adds about 40 uW to `ramp.power_mw` (1.595 mW at tt against 1.553 mW, scratch `signoff sim` before the change at tap 2 below), and its input gates load the CLK pin with about 20 fF.
 
 **An nfet_01v8 bin stops ngspice.** Widths of 5 um to 7 um at L=0.15 fall in a bin whose u0 goes negative at ss, 85 C and at ff, 0 C, which ends the simulation with a fatal parameter check. Every nfet finger is kept below 5 um.
 
