@@ -10,20 +10,23 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 # Trim unit, DP/DN load, VS reservoir and kick canceller width of each tap
 # The unit sets the trim step, which grows with the pair's overdrive, so it falls
 # from tap 1 to tap 7. No tap has a DP/DN load, because a load stopped tap 7's
-# latch at ff_cold. The reservoir keeps about equal the charge that VS takes
-# before the pair cuts off; tap 1's is 2.0, not 1.5, because at 1.5 the pair cut
-# off with the drawn DP and DN still at 0.75 V (ss_cold). Tap 2's is 1.2, not 0.9,
-# because at 0.9 the side that carries the whole trim at code -15 released the latch
-# 2.09 ns after CLKC at ss_cold, while 1.5 gave 1.91 ns at code -0. The kick widths were
-# trimmed on the calibration-to-conversion threshold difference at tt and ss_hot
-# with the comparator before it was enlarged for the drawn slice.
+# latch at ff_cold. The reservoir sets how far DP and DN fall before VS reaches the
+# pair's cut-off, and each tap's value sits inside a window. With too little, DP and
+# DN stop above the release devices' threshold at ff_cold (1.1 V at tap 4 with 0.48)
+# and the latch barely releases; with too much, both collapse onto VS at ss_cold
+# before the latch resolves (tap 6 at 0.38 took 2.11 ns). Tap 1's is 2.0, not 1.5,
+# because at 1.5 the pair cut off with the drawn DP and DN still at 0.75 V (ss_cold),
+# and tap 2's is 1.2, not 0.9, because at 0.9 the side that carries the whole trim at
+# code -15 took 2.09 ns (ss_cold). The kick widths were trimmed on the
+# calibration-to-conversion threshold difference at tt and ss_hot with the
+# comparator before it was enlarged for the drawn slice.
 TAPS = {
     1: {"unit": 1.0, "load": 0, "reservoir": 2.0, "kick": 0.8},
     2: {"unit": 0.87, "load": 0, "reservoir": 1.2, "kick": 1.4},
-    3: {"unit": 0.75, "load": 0, "reservoir": 0.65, "kick": 2.66},
-    4: {"unit": 0.65, "load": 0, "reservoir": 0.48, "kick": 3.9},
-    5: {"unit": 0.56, "load": 0, "reservoir": 0.38, "kick": 4.1},
-    6: {"unit": 0.42, "load": 0, "reservoir": 0.29, "kick": 4.22},
+    3: {"unit": 0.75, "load": 0, "reservoir": 0.85, "kick": 2.66},
+    4: {"unit": 0.65, "load": 0, "reservoir": 0.62, "kick": 3.9},
+    5: {"unit": 0.56, "load": 0, "reservoir": 0.46, "kick": 4.1},
+    6: {"unit": 0.42, "load": 0, "reservoir": 0.32, "kick": 4.22},
     7: {"unit": 0.34, "load": 0, "reservoir": 0.24, "kick": 3.3},
 }
 CHILDREN = ["wf_calsw", "wf_comparator", "wf_trim_decode", "wf_trim_weight", "wf_trim_large", "wf_trim"]

@@ -101,6 +101,16 @@ Attempt 1 shared one level among the slices in the bench, and each decision star
 
 **Slice 2 missed clock-to-output at code -15.** Once every slice was timed at codes -0, +15 and -15, 5 mV beyond its own trip points, slice 2 took 2.086 ns to a falling output at -15 at ss_cold with the new clock buffer (2.062 ns with the first one), while every other slice stayed below 1.92 ns. At -15 DN carries the whole trim and must win the release, and slice 2's reservoir (0.9) was the smallest against its unit (0.87) of the lower taps. With the reservoir at 1.2 slice 2 gave 1.716 ns at -15 and 1.729 ns at -0, and at 1.5 it gave 1.818 ns and 1.905 ns (scratch `signoff sim` of `slice_delay` at codes -15 and -0, ss_cold, drawn cells). The reservoir of tap 2 is now 1.2, drawn and extracted.
 
+**The middle taps stopped resolving at ff_cold once the clock buffer was faster.** With the new buffer, the `model` bench found 13 decisions of the schematic slices 3 to 6 still unresolved at the end of the cycle at ff_cold, at 2 mV, 5 mV and even 10 mV, against 4 at 2 mV with the first buffer, and on the extraction slices 3 to 5 gave trip points 11 mV to 22 mV apart after decisions of either sign (scratch `signoff sim` runs). At tap 4 VS rose to 0.39 V and cut the pair off with DP and DN still at 1.1 V, so the release devices held both latch sides down and the latch barely released. With the first buffer DP and DN stopped about 20 mV lower, and 5 mV decisions still resolved, in up to 2.61 ns from the CLK pin. The reservoirs of taps 3 to 6 were raised, which lets DP and DN fall further before the pair cuts off, until the slow corner's collapse of both sides set the upper end (extracted slices, `slice_delay` at the three codes, longest of each slice):
+
+| Reservoirs of taps 3 to 6 | ff_cold, slices 3 to 6 | Trip points apart at ff_cold | ss_cold, slices 3 to 6 |
+|---|---|---|---|
+| 0.65, 0.48, 0.38, 0.29 | 2.39, 2.37, 2.29, 2.01 ns | 19.8, 22.3, 11.4, 2.0 mV | 1.86, 1.74, 1.65, 1.72 ns |
+| 0.78, 0.58, 0.46, 0.35 | 1.65, 1.65, 1.43, 1.23 ns | 0.8 mV or less | 1.67, 1.69, 1.80, 1.96 ns |
+| 0.85, 0.62, 0.49, 0.38 | 1.33, 1.37, 1.23, 1.06 ns | 0.6 mV or less | 1.74, 1.76, 1.90, 2.11 ns |
+
+The design takes 0.85, 0.62, 0.46 and 0.32. The shortest decision, at 300 mV and ff_cold from the CLK pin, fell from 0.56 ns to 0.48 ns with the faster buffer, so the controller's SDC now gives cmp a minimum input delay of 0.45 ns.
+
 ## Ladder and clock buffer
 
 **The clock buffer's power budget could not be met at the planned load.** Sized for 40 fF a slice, the first buffer drew 263 uW at tt, and the 330 fF load alone costs 214 uW at 1.8 V and 200 MHz. The slice's CLKC input was measured at 11 fF, and the output stage was sized for it, which gives 109 uW at tt and 158 ps (rising) and 177 ps (falling) from CLK to CLKC at ss_hot. A slice whose clock input grows past about 25 fF needs the buffer resized.
