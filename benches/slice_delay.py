@@ -18,8 +18,8 @@ CODES = [(0, 0), (1, 15), (0, 15)]
 OVERDRIVE = 5e-3
 LEAD = 0.1
 RESOLUTION = 0.2e-3
-OFFSET_SPAN = 12e-3
-UNIT_SHIFTS = (1.0e-3, 3.0e-3)
+OFFSET_SPAN = 6e-3
+UNIT_SHIFTS = (1.0e-3, 2.2e-3)
 EXPANSIONS = 4
 ROUNDS = 20
 
@@ -31,7 +31,9 @@ PERIOD = 5e-9
 CHANGE = 3.3e-9
 CHANGE_TIME = 0.1e-9
 READ = 4.8e-9
-STEP = "50p"
+# With a 50 ps step slice 7 decided about 60 ps sooner at ss_cold than with 25 ps, as
+# the trapezoidal rule grows a regenerating latch too fast at long steps.
+STEP = trim.STEP
 
 
 # Schedule
@@ -200,11 +202,12 @@ def round_commands(numbers, cycles, levels):
 
 
 def search(spice, numbers, taps, vdd, cycles, rounds=ROUNDS):
-    """Rising and falling trip points of every code of every slice, in volts."""
+    """Rising and falling trip points of every code of every slice, as each slice's
+    TripSearch."""
     searches = {n: TripSearch(n, taps[n], sorted({code for _, code, _ in cycles})) for n in numbers}
     for _ in range(rounds):
         if all(item.done for item in searches.values()):
-            return {n: item.trips() for n, item in searches.items()}
+            return searches
         probes = {n: item.probes() for n, item in searches.items()}
         levels = {n: input_levels(cycles, probes[n]) for n in numbers}
         commands, names = round_commands(numbers, cycles, levels)
@@ -336,7 +339,8 @@ def measure(folder, numbers, codes=CODES):
         taps = trim.tap_levels(spice, numbers)
 
         # Find both trip points of every code
-        trips = search(spice, numbers, taps, vdd, cycles)
+        searches = search(spice, numbers, taps, vdd, cycles)
+        trips = {n: item.trips() for n, item in searches.items()}
         for n in numbers:
             for code in codes:
                 rise, fall = trips[n][(code, "rise")], trips[n][(code, "fall")]

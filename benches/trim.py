@@ -20,14 +20,22 @@ ANALOG = os.path.join(ROOT, "cells", "wf_analog.spice")
 CODES = [(sign, magnitude) for magnitude in range(16) for sign in (1, 0)]
 ADJACENT = [(magnitude, magnitude + 1) for magnitude in range(15)]
 
-RESOLUTION = 0.1e-3
+RESOLUTION = 0.2e-3
 STEP_LIMIT_MV = 3.0
 FIRST_SPAN = 60e-3
 GUESS_STEP = 3e-3
-SEARCH_SPAN = 30e-3
-SUPERPOSED_HALF = 0.5e-3
+FIRST_STEP = 1e-3
+GUESS_UNIT = 1.8e-3
+SINGLE_STEP = 0.3e-3
 EXPANSIONS = 4
+WALK_PROBES = 40
 ROUNDS = 1200
+
+# The replayed idle slices are checked against the whole converter at both ends of the
+# range: each found threshold must lie within CHECK_MARGIN of the converter's.
+CHECKED = [(1, 15), (0, 15)]
+CHECK_MARGIN = 0.3e-3
+SENSED = ("TAP", "CLKC", "CAL_EN")
 
 # Each decision is one transient: a lead-in cycle 100 mV beyond the probed level sets
 # OUT to the other decision, then the probed level is decided at the second rising edge
@@ -40,8 +48,10 @@ TAP_READ = "5.45n"
 DECISION_READ = "8.4n"
 STOP = "8.5n"
 
-# A 100 ps step moved the largest step by 0.3 mV against 20 ps; 50 ps is within 0.01 mV.
-STEP = "50p"
+# At ss_cold, slice 7's threshold at +15 on the converter's clock came out 1.4 mV lower
+# with a 50 ps step than with 25 ps, or with 50 ps and reltol 1e-4, which agree within
+# 0.12 mV; at code 0 all three agree within 0.08 mV.
+STEP = "25p"
 
 
 def lead_source(direction):
@@ -65,7 +75,17 @@ def units(code):
 
 # Threshold search
 
-class Bisection:
+class Interval:
+    """A search that ends with the threshold between its last low and high decisions."""
+
+    @property
+    def threshold(self):
+        if not self.done:
+            raise wf.MeasureError("threshold asked for before the search converged")
+        return 0.5 * (self.low + self.high)
+
+
+class Bisection(Interval):
     """Bisection of a monotonic decision between low and high.
 
     A bracket that never saw one of the two decisions is widened on that side, at most
@@ -85,12 +105,6 @@ class Bisection:
     @property
     def done(self):
         return self.high - self.low <= self.resolution and self.low_known and self.high_known
-
-    @property
-    def threshold(self):
-        if not self.done:
-            raise wf.MeasureError("threshold asked for before the search converged")
-        return 0.5 * (self.low + self.high)
 
     def probe(self):
         return 0.5 * (self.low + self.high)
@@ -138,17 +152,93 @@ def bracket(code, found, tap, first_span=FIRST_SPAN, floor=1e-3, spread=0.5, fir
     return centre - half, centre + half
 
 
-def search_bracket(code, found, tap):
-    """Bracket of the trim search. Where the code's sign at magnitude 0 and each of its
-    set bits alone are known, the threshold is predicted by adding their shifts;
-    otherwise it follows the nearest code and the measured slope."""
+class Walk(Interval):
+    """Search of a monotonic decision from a predicted level.
+
+    The first probe is at the prediction. While every decision falls on one side, the
+    probe steps away from it, twice as far each time; once both sides are known, the
+    interval is halved down to the resolution. The count of probes is bounded.
+    """
+
+    def __init__(self, centre, step, resolution=RESOLUTION, limit=WALK_PROBES):
+        if not step > 0 or resolution <= 0:
+            raise wf.MeasureError(f"bad search start {centre} by {step}")
+        self.centre, self.step = centre, max(step, resolution)
+        self.resolution, self.limit = resolution, limit
+        self.low = self.high = None
+        self.probes = 0
+
+    @property
+    def done(self):
+        return self.low is not None and self.high is not None and self.high - self.low <= self.resolution
+
+    def probe(self):
+        if self.low is None and self.high is None:
+            return self.centre
+        if self.low is None:
+            return self.high - self.step
+        if self.high is None:
+            return self.low + self.step
+        return 0.5 * (self.low + self.high)
+
+    def record(self, level, above):
+        """Record one decision: above is True when the comparator read the input high."""
+        if not isinstance(above, bool):
+            raise wf.MeasureError(f"decision {above!r} is not a level")
+        self.probes += 1
+        if self.probes > self.limit:
+            raise wf.MeasureError(f"no threshold within {self.limit} probes of {1e3 * self.centre:.2f} mV")
+        walking = self.low is None or self.high is None
+        if above:
+            self.high = level if self.high is None else min(self.high, level)
+        else:
+            self.low = level if self.low is None else max(self.low, level)
+        if walking and self.probes > 1 and (self.low is None or self.high is None):
+            self.step *= 2
+        if self.low is not None and self.high is not None and self.low >= self.high:
+            raise wf.MeasureError(f"decisions are not monotonic near {1e3 * level:.2f} mV")
+
+
+def superposed(code, found):
+    """Threshold of a code with two or more magnitude bits set, as code 0 of its sign plus
+    the shift of each set bit alone; None where one of them is not found yet."""
     sign, magnitude = code
     bits = [1 << bit for bit in range(4) if magnitude >> bit & 1]
     base = (sign, 0)
-    if len(bits) > 1 and base in found and all((sign, bit) in found for bit in bits):
-        centre = found[base] + sum(found[(sign, bit)] - found[base] for bit in bits)
-        return centre - SUPERPOSED_HALF, centre + SUPERPOSED_HALF
-    return bracket(code, found, tap, first_span=SEARCH_SPAN, floor=0.3e-3, spread=0.3)
+    if len(bits) < 2 or base not in found or not all((sign, bit) in found for bit in bits):
+        return None
+    return found[base] + sum(found[(sign, bit)] - found[base] for bit in bits)
+
+
+def search_start(code, found, tap):
+    """Predicted threshold of a code and the first step of its search, in volts.
+
+    A composite code adds the shifts of its bits, corrected by what the same addition
+    missed at the largest composite code of its sign found so far, and starts at the
+    resolution. A code of one bit doubles the shift of the bit below it. Other codes
+    follow the nearest code and the measured slope, or a unit of GUESS_UNIT while only
+    one code is known.
+    """
+    if not found:
+        return tap, FIRST_STEP
+    prediction = superposed(code, found)
+    if prediction is not None:
+        sign, magnitude = code
+        earlier = [other for other in found if other[0] == sign and other[1] < magnitude
+                   and superposed(other, found) is not None]
+        if earlier:
+            last = max(earlier, key=lambda other: other[1])
+            prediction += found[last] - superposed(last, found)
+        return prediction, RESOLUTION
+    sign, magnitude = code
+    half = (sign, magnitude // 2)
+    if magnitude in (2, 4, 8) and (sign, 0) in found and half in found:
+        return 2 * found[half] - found[(sign, 0)], SINGLE_STEP
+    if len(found) == 1:
+        (only, value), = found.items()
+        return value + (units(code) - units(only)) * GUESS_UNIT, 0.5e-3
+    low, high = bracket(code, found, tap, floor=0.3e-3, spread=0.3)
+    return 0.5 * (low + high), max(RESOLUTION, 0.1 * (high - low))
 
 
 # Figures
@@ -291,8 +381,9 @@ def bias_lines(ports):
 def slice_lines(number, cell, parameters, ports, bias=None, supply="vdd", idle=None, wire=0.0):
     """Sources, buffers, slice and output load for one slice on its own tap.
 
-    An idle slice's input sits at the level given, clear of the lead-in, and wire is
-    the input's share of the VIN wire.
+    An idle slice's input sits at the level given, clear of the lead-in, and its TAP,
+    CLKC and CAL_EN pins are reached through 0 V sources that measure its currents;
+    wire is the input's share of the VIN wire.
     """
     nodes = {"VDD": supply, "VSS": "0", "VIN": f"vin{number}", "TAP": f"tap{number}",
              "CLKC": "clkc", "CAL_EN": "cal_en", "TRIM_S": f"sign{number}", "OUT": f"out{number}"}
@@ -308,6 +399,10 @@ def slice_lines(number, cell, parameters, ports, bias=None, supply="vdd", idle=N
              f"rin{number} base{number} vin{number} 50",
              f"vsign{number} signsource{number} 0 dc 0",
              f"xbsign{number} signsource{number} 0 0 vddd vddd sign{number} sky130_fd_sc_hd__buf_2"]
+    if idle is not None:
+        for pin in SENSED:
+            lines.append(f"vsense{number}_{pin.lower()} {nodes[pin]} {nodes[pin]}_{number} 0")
+            nodes[pin] = f"{nodes[pin]}_{number}"
     if wire:
         lines.append(f"cwin{number} vin{number} 0 {wire:.4g}")
     for bit in range(4):
@@ -336,13 +431,16 @@ def converter_lines(title, header, netlist, port_source=None, analog=ANALOG, sou
     return lines + clock_lines(cell_ports(port_source or netlist, "wf_clkbuf"), analog)
 
 
-def write_deck(path, header, netlist, numbers, slices, port_source=None, direction="below", analog=ANALOG):
+def write_deck(path, header, netlist, numbers, slices, port_source=None, direction="below", analog=ANALOG,
+               currents=None):
     """Write the search deck: the ladder, the clock buffer and all seven slices, as the
     analog top connects them, with an input of its own for each slice. Slices outside
-    numbers sit 100 mV below their taps. port_source is the file that defines the cells,
-    where the netlist only includes them."""
-    lines = converter_lines("wispflash trim search", header, netlist, port_source, analog,
-                            [f"vlead lead 0 {lead_source(direction)}"])
+    numbers sit 100 mV below their taps. With currents, the replay deck: each slice
+    outside numbers is replaced by the currents recorded at its TAP, CLKC and CAL_EN
+    pins. port_source is the file that defines the cells, where the netlist only
+    includes them."""
+    lines = converter_lines("wispflash trim search" + (", idle slices replayed" if currents else ""),
+                            header, netlist, port_source, analog, [f"vlead lead 0 {lead_source(direction)}"])
     everyone = sorted(slices)
     ports = {number: cell_ports(port_source or netlist, slices[number][0]) for number in everyone}
     feeds = {}
@@ -352,8 +450,15 @@ def write_deck(path, header, netlist, numbers, slices, port_source=None, directi
     wire = wire_load("VIN", analog) / len(everyone)
     for number in everyone:
         cell, parameters = slices[number]
+        if currents is not None and number not in numbers:
+            continue
         idle = None if number in numbers else f"{0.5 + 0.1 * number - 0.1:.3f}"
         lines += slice_lines(number, cell, parameters, ports[number], feeds.get(number), idle=idle, wire=wire)
+    if currents is not None:
+        replayed = sorted({n for n, _ in currents})
+        if replayed != [n for n in everyone if n not in numbers] or len(currents) != len(replayed) * len(SENSED):
+            raise wf.MeasureError(f"current records of slices {replayed} do not match the idle slices")
+        lines += replay_lines(currents)
     lines.append(".end")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -423,18 +528,22 @@ class Ngspice:
 
 
 class SliceSearch:
-    """The code sequence of one slice, one bisection at a time."""
+    """The code sequence of one slice, one search at a time."""
 
-    def __init__(self, number, tap, codes=CODES, bracket_of=bracket, resolution=RESOLUTION):
+    def __init__(self, number, tap, codes=CODES, bracket_of=None, resolution=RESOLUTION, start_of=search_start):
         self.number, self.tap, self.codes = number, tap, list(codes)
-        self.bracket_of, self.resolution = bracket_of, resolution
-        self.found, self.relative = {}, {}
+        self.bracket_of, self.start_of, self.resolution = bracket_of, start_of, resolution
+        self.found, self.relative, self.intervals = {}, {}, {}
         self.tap_reading = tap
         self.index = 0
         self.search = self.start()
 
     def start(self):
-        return Bisection(*self.bracket_of(self.code, self.found, self.tap), resolution=self.resolution)
+        """A bisection within bracket_of's bracket where one is given, else a walk from
+        start_of's prediction."""
+        if self.bracket_of:
+            return Bisection(*self.bracket_of(self.code, self.found, self.tap), resolution=self.resolution)
+        return Walk(*self.start_of(self.code, self.found, self.tap), resolution=self.resolution)
 
     @property
     def active(self):
@@ -451,6 +560,7 @@ class SliceSearch:
         if self.search.done:
             self.found[self.code] = self.search.threshold
             self.relative[self.code] = self.search.threshold - tap_reading
+            self.intervals[self.code] = (self.search.low, self.search.high)
             self.index += 1
             if self.active:
                 self.search = self.start()
@@ -480,41 +590,118 @@ def tap_levels(spice, numbers):
     return {n: taps[f"v(tap{n})"] for n in numbers}
 
 
+def decide(spice, levels, codes, vdd, applied, direction):
+    """One transient: every slice in levels decides its level at its code after a
+    lead-in from the given direction. Returns each slice's decision and its tap's level
+    at the clock edge."""
+    commands, names = [], []
+    for n, level in levels.items():
+        commands += code_commands(n, codes[n], vdd, applied)
+        commands.append(f"alter vbase{n} dc = {level:.9f}")
+        names += [f"lead{n}", f"decision{n}", f"tap{n}"]
+    commands.append(f"tran {STEP} {STOP}")
+    for n in levels:
+        commands.append(f"meas tran lead{n} find v(out{n}) at={LEAD_READ}")
+        commands.append(f"meas tran decision{n} find v(out{n}) at={DECISION_READ}")
+        commands.append(f"meas tran tap{n} find v(tap{n}) at={TAP_READ}")
+    commands.append("destroy all")
+    read = spice.values(commands, names)
+    decisions, taps = {}, {}
+    for n in levels:
+        lead = read[f"lead{n}"]
+        if lead > 0.2 * vdd if direction == "below" else lead < 0.8 * vdd:
+            raise wf.MeasureError(f"slice {n} did not read the lead-in cycle from {direction}")
+        decisions[n] = read[f"decision{n}"] > 0.5 * vdd
+        taps[n] = read[f"tap{n}"]
+    return decisions, taps
+
+
 def search(spice, numbers, vdd, rounds=ROUNDS, codes=None, applied=None, direction="below"):
     """Thresholds of every slice at each of its codes, in volts from its tap, each after a
     lead-in decision from the given direction."""
+    searches = search_slices(spice, numbers, vdd, rounds, codes, applied, direction)
+    return {n: item.thresholds() for n, item in searches.items()}
+
+
+def search_slices(spice, numbers, vdd, rounds=ROUNDS, codes=None, applied=None, direction="below", starts=None):
+    """The searches behind search(), whose thresholds() and intervals hold what was
+    found; starts may replace search_start for some slices."""
     if direction not in LEADS:
         raise wf.MeasureError(f"no lead-in direction '{direction}'")
     taps = tap_levels(spice, numbers)
     codes = codes or {n: CODES for n in numbers}
-    slices = [SliceSearch(n, taps[n], codes[n], bracket_of=search_bracket) for n in numbers]
+    slices = [SliceSearch(n, taps[n], codes[n], start_of=(starts or {}).get(n, search_start)) for n in numbers]
     applied = {} if applied is None else applied
     for _ in range(rounds):
         active = [item for item in slices if item.active]
         if not active:
-            return {item.number: item.thresholds() for item in slices}
-        commands, names, levels = [], [], {}
+            return {item.number: item for item in slices}
+        levels = {item.number: item.search.probe() for item in active}
+        decisions, tap_readings = decide(spice, levels, {item.number: item.code for item in active},
+                                         vdd, applied, direction)
         for item in active:
-            n = item.number
-            commands += code_commands(n, item.code, vdd, applied)
-            levels[n] = item.search.probe()
-            commands.append(f"alter vbase{n} dc = {levels[n]:.9f}")
-            names += [f"lead{n}", f"decision{n}", f"tap{n}"]
-        commands.append(f"tran {STEP} {STOP}")
-        for item in active:
-            n = item.number
-            commands.append(f"meas tran lead{n} find v(out{n}) at={LEAD_READ}")
-            commands.append(f"meas tran decision{n} find v(out{n}) at={DECISION_READ}")
-            commands.append(f"meas tran tap{n} find v(tap{n}) at={TAP_READ}")
-        commands.append("destroy all")
-        read = spice.values(commands, names)
-        for item in active:
-            n = item.number
-            lead = read[f"lead{n}"]
-            if lead > 0.2 * vdd if direction == "below" else lead < 0.8 * vdd:
-                raise wf.MeasureError(f"slice {n} did not read the lead-in cycle from {direction}")
-            item.record(levels[n], read[f"decision{n}"] > 0.5 * vdd, read[f"tap{n}"])
+            item.record(levels[item.number], decisions[item.number], tap_readings[item.number])
     raise wf.MeasureError(f"the searches did not finish in {rounds} decisions")
+
+
+# Idle slices replayed
+
+def sense_names(idle):
+    """Current probes of the idle slices' pins in the whole converter deck."""
+    return [f"i(vsense{n}_{pin.lower()})" for n in idle for pin in SENSED]
+
+
+def record_idle(spice, numbers, idle, vdd, direction, path):
+    """Currents that the idle slices draw from CLKC, their taps and CAL_EN over one
+    search transient of the whole converter, with the searched slices at code +0 on
+    their taps. Returns {(slice, pin): (times, amperes)}."""
+    taps = tap_levels(spice, numbers)
+    names = sense_names(idle)
+    commands = []
+    applied = {}
+    for n in numbers:
+        commands += code_commands(n, (1, 0), vdd, applied)
+        commands.append(f"alter vbase{n} dc = {taps[n]:.9f}")
+    commands += [f"tran {STEP} {STOP}", "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {path} {' '.join(names)}", "destroy all"]
+    spice.run(commands)
+    table = wf.read_table(path, names)
+    currents = {}
+    for n in idle:
+        for pin in SENSED:
+            values = table[f"i(vsense{n}_{pin.lower()})"]
+            if len(values) < 2 or not all(math.isfinite(value) for value in values):
+                raise wf.MeasureError(f"no current record of slice {n} {pin}")
+            currents[(n, pin)] = (list(table["time"]), list(values))
+    return currents
+
+
+def replay_lines(currents):
+    """Each recorded pin current as a behavioural source, which sets no breakpoints."""
+    nodes = {"TAP": "tap{n}", "CLKC": "clkc", "CAL_EN": "cal_en"}
+    lines = []
+    for (n, pin), (times, values) in sorted(currents.items()):
+        if len(times) != len(values) or any(b <= a for a, b in zip(times, times[1:])):
+            raise wf.MeasureError(f"current record of slice {n} {pin} is not a waveform")
+        points = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in zip(times, values))
+        lines.append(f"bidle{n}_{pin.lower()} {nodes[pin].format(n=n)} 0 i = pwl(time, {points})")
+    return lines
+
+
+def check_replay(spice, searches, vdd, direction, codes=CHECKED):
+    """Decisions of the whole converter CHECK_MARGIN outside each replayed threshold's
+    interval at the checked codes. Returns the checks made and the (slice, code) pairs
+    where the converter decided otherwise."""
+    applied, misses, checks = {}, set(), 0
+    for code in codes:
+        for outside, expected in ((-CHECK_MARGIN, False), (CHECK_MARGIN, True)):
+            levels = {n: item.intervals[code][1 if expected else 0] + outside for n, item in searches.items()}
+            decisions, _ = decide(spice, levels, {n: code for n in searches}, vdd, applied, direction)
+            for n in searches:
+                checks += 1
+                if decisions[n] != expected:
+                    misses.add((n, code))
+    return checks, sorted(misses)
 
 
 def measure(folder, numbers, directions):
@@ -523,19 +710,45 @@ def measure(folder, numbers, directions):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise wf.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    slices = slice_parameters()
+    idle = [n for n in sorted(slices) if n not in numbers]
     deck = os.path.join(folder, "trim.sp")
-    write_deck(deck, header, netlist, numbers, slice_parameters(), direction=directions[0])
+    write_deck(deck, header, netlist, numbers, slices, direction=directions[0])
     print(f"trim: slices {' '.join(map(str, numbers))}, {len(CODES)} codes each, "
-          f"lead-in from {' and '.join(directions)}", flush=True)
+          f"lead-in from {' and '.join(directions)}"
+          + (f", slices {' '.join(map(str, idle))} replayed" if idle else ""), flush=True)
 
-    # Search after each lead-in direction
+    # Search after each lead-in direction, on the replay deck where slices are idle
     spice = Ngspice(deck, folder, os.path.join(folder, "trim.log"))
-    thresholds = {}
+    thresholds, checks = {}, {}
     try:
-        spice.run(["option noinit", "save " + " ".join(f"v(out{n}) v(tap{n})" for n in numbers)])
+        spice.run(["option noinit", "save " + " ".join(f"v(out{n}) v(tap{n})" for n in numbers)
+                   + "".join(f" {name}" for name in sense_names(idle))])
         for direction in directions:
             spice.run([f"alter @vlead[pwl] = [ {lead_source(direction)[4:-1]} ]"])
-            thresholds[direction] = search(spice, numbers, vdd, direction=direction)
+            if not idle:
+                searches = search_slices(spice, numbers, vdd, direction=direction)
+            else:
+                currents = record_idle(spice, numbers, idle, vdd, direction,
+                                       os.path.join(folder, f"idle_{direction}.dat"))
+                replay = os.path.join(folder, f"trim_replay_{direction}.sp")
+                write_deck(replay, header, netlist, numbers, slices, direction=direction, currents=currents)
+                copy = Ngspice(replay, folder, os.path.join(folder, f"trim_replay_{direction}.log"))
+                try:
+                    copy.run(["option noinit", "save " + " ".join(f"v(out{n}) v(tap{n})" for n in numbers)])
+                    searches = search_slices(copy, numbers, vdd, direction=direction)
+                finally:
+                    copy.close()
+                made, misses = check_replay(spice, searches, vdd, direction)
+                checks[direction] = (made, misses)
+                # Where the converter disagrees, that code is searched again on it
+                for n, code in misses:
+                    print(f"trim: slice {n} at code {code_name(code)} searched again on the whole converter",
+                          flush=True)
+                    again = search_slices(spice, [n], vdd, codes={n: [code]}, direction=direction,
+                                   starts={n: lambda c, f, t, found=searches[n].found[code]: (found, 1e-3)})
+                    searches[n].relative[code] = again[n].relative[code]
+            thresholds[direction] = {n: item.thresholds() for n, item in searches.items()}
             print(f"trim: searches after a lead-in from {direction} done", flush=True)
     finally:
         spice.close()
@@ -550,10 +763,15 @@ def measure(folder, numbers, directions):
 
     figures = {}
     for direction in directions:
+        suffix = "" if len(directions) == 1 else f"_{direction}"
+        if direction in checks:
+            made, misses = checks[direction]
+            wf.report(f"replay_checks{suffix}", made)
+            wf.report(f"replay_misses{suffix}", len(misses))
         for n in numbers:
             entry = slice_figures(thresholds[direction][n])
             figures[(direction, n)] = entry
-            label = f"slice{n}" if len(directions) == 1 else f"slice{n}_{direction}"
+            label = f"slice{n}{suffix}"
             wf.report(f"{label}_step_mv", entry["step"], 4)
             wf.report(f"{label}_range_up_mv", entry["range_up"], 4)
             wf.report(f"{label}_range_down_mv", entry["range_down"], 4)

@@ -9,12 +9,12 @@
 * nfet bin at 0.15 um length fails its parameter check at ss, 85 C and at ff, 0 C.
 
 * Input inverter
-xn1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16      $ turns xp2 on within the CLK pin's edge
-xp1 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74    $ turns xn2 on as fast, for the falling edge
+xn1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16         $ turns xp2 on within the CLK pin's edge
+xp1 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74      $ turns xn2 on as fast, for the falling edge
 
 * Output inverter
-xn2 CLKC CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ CLKC falls in about 0.1 ns at tt, so the reset phase keeps its length
-xp2 CLKC CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74   $ CLKC rises in 0.15 ns at ss_cold, where 0.34 ns slowed tap 7 by 0.4 ns
+xn2 CLKC CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74     $ CLKC falls in about 0.1 ns at ss_cold, so the reset phase keeps its length
+xp2 CLKC CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74     $ CLKC rises in 0.12 ns at ss_cold; at 0.15 ns tap 7 took 2.0 ns at 5 mV
 
 * Internal wire, a 10 um local met1 run
 cw1 CLKB VSS 2f

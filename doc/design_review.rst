@@ -197,6 +197,6 @@ C1 was found by simulating the drawn slices with the converter's own clock.
    * - C1
      - ss_cold. wf_clkbuf gives CLKC a 343 ps rise, and slice 7 takes 2.27 ns at 5 mV.
      - high
-     - A faster clock buffer
-     - a scratch run of the seven drawn slices with wf_clkbuf at ss_cold
-     - open
+     - wf_clkbuf resized for a 120 ps rise
+     - ``slice_delay``, seven slices on wf_clkbuf, 25 ps step, ss_cold and ss_hot
+     - fixed

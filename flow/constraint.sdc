@@ -18,8 +18,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Drive the clock pin
 # The macro's CLK pin comes from the chip's clock tree, so a clkbuf_8 drives it.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]
-# The same pin feeds wf_clkbuf, whose input gates take about 20 fF, and its wire.
-set_load 0.022 [get_ports clk]
+# The same pin feeds wf_clkbuf, whose input gates (21 um) take about 25 fF, and its wire.
+set_load 0.027 [get_ports clk]
 
 # Drive and load the other ports
 # The reset and each slice output reach the controller through one kit
@@ -46,9 +46,9 @@ set_output_delay -min 0.0 -clock clk [get_ports {therm[*]}]
 
 # Time trim and cal_en at the slices
 # A trim line must settle before the slices evaluate at CLKC, which lags the
-# CLK pin by 0.145 ns at ss_cold. It passes a kit buf_2 in the macro (about 0.42 ns
+# CLK pin by 0.136 ns at ss_cold. It passes a kit buf_2 in the macro (about 0.42 ns
 # at ss into 25 fF of line) and the slice's decode inverters (about 0.2 ns),
-# which comes to 0.475 ns, rounded up.
+# which comes to 0.484 ns, rounded up.
 set_output_delay -max 0.5 -clock clk [get_ports {cal_en trim_s[*] trim_m[*]}]
 # The rising edge sets no hold requirement, because trim and cal_en change only after the falling edge.
 set_output_delay -min 0.0 -clock clk [get_ports {cal_en trim_s[*] trim_m[*]}]

@@ -140,19 +140,20 @@ class FakeSpice:
 def test_search_recovers_both_trip_points_of_every_code():
     taps = {n: 0.5 + 0.1 * n + 0.2e-3 for n in (1, 4, 7)}
     spice = FakeSpice(taps)
-    trips = bench.search(spice, [1, 4, 7], taps, VDD, CYCLES)
+    searches = bench.search(spice, [1, 4, 7], taps, VDD, CYCLES)
     for n in (1, 4, 7):
+        trips = searches[n].trips()
         for code in bench.CODES:
             for side in ("rise", "fall"):
-                assert trips[n][(code, side)] == pytest.approx(spice.trip(n, code, side), abs=bench.RESOLUTION)
+                assert trips[(code, side)] == pytest.approx(spice.trip(n, code, side), abs=bench.RESOLUTION)
 
 
 def test_search_outside_the_first_bracket_widens_it():
     taps = {7: 1.2}
     spice = FakeSpice(taps)
     spice.trip = lambda number, code, side: 1.2 + 4e-3 * trim.units(code)
-    trips = bench.search(spice, [7], taps, VDD, CYCLES)
-    assert trips[7][((1, 15), "rise")] == pytest.approx(1.2 + 62e-3, abs=bench.RESOLUTION)
+    trips = bench.search(spice, [7], taps, VDD, CYCLES)[7].trips()
+    assert trips[((1, 15), "rise")] == pytest.approx(1.2 + 62e-3, abs=bench.RESOLUTION)
 
 
 def test_search_with_a_wrong_lead_in_fails():

@@ -22,14 +22,18 @@ def linear(step, offset=0.0, extra=None):
     return {code: offset + step * trim.units(code) + extra.get(code, 0.0) for code in trim.CODES}
 
 
-def bisect(threshold, low, high):
-    search = trim.Bisection(low, high)
+def decide_until_done(search, threshold):
+    """Feed a search the decisions of a comparator with the given threshold."""
     for _ in range(100):
         if search.done:
             return search
         level = search.probe()
         search.record(level, level > threshold)
-    raise AssertionError("bisection did not finish")
+    raise AssertionError("search did not finish")
+
+
+def bisect(threshold, low, high):
+    return decide_until_done(trim.Bisection(low, high), threshold)
 
 
 # Bisection
@@ -181,7 +185,7 @@ def test_search_recovers_each_slice_threshold_from_its_tap(kick):
     thresholds = trim.search(FakeSpice(taps, kick=kick), [1, 7], 1.8)
     for n in (1, 7):
         figures = trim.slice_figures(thresholds[n])
-        assert figures["threshold"] == pytest.approx(0.7 * n, abs=0.02)
+        assert figures["threshold"] == pytest.approx(0.7 * n, abs=1e3 * trim.RESOLUTION / 2)
         assert figures["step"] == pytest.approx(2.5, abs=2e3 * trim.RESOLUTION)
         assert figures["range_down"] == pytest.approx(38.75, abs=2e3 * trim.RESOLUTION)
         assert thresholds[n][(1, 8)] - thresholds[n][(1, 7)] == pytest.approx(2.5e-3, abs=2 * trim.RESOLUTION)
@@ -342,16 +346,69 @@ def test_every_code_of_both_signs_is_searched_and_every_adjacent_step_judged():
 
 def test_superposed_bits_predict_a_composite_code():
     found = {(1, 0): 0.601, (1, 1): 0.6035, (1, 2): 0.6058, (1, 4): 0.6111}
-    low, high = trim.search_bracket((1, 7), found, 0.6)
-    assert 0.5 * (low + high) == pytest.approx(0.601 + 0.0025 + 0.0048 + 0.0101)
-    assert high - low == pytest.approx(2 * trim.SUPERPOSED_HALF)
+    centre, step = trim.search_start((1, 7), found, 0.6)
+    assert centre == pytest.approx(0.601 + 0.0025 + 0.0048 + 0.0101)
+    assert step == pytest.approx(trim.RESOLUTION)
+
+
+def test_a_composite_code_takes_the_miss_of_the_last_composite_of_its_sign():
+    found = {(1, 0): 0.601, (1, 1): 0.6035, (1, 2): 0.6058, (1, 4): 0.6111,
+             (1, 3): 0.6085, (1, 5): 0.6140, (0, 0): 0.599, (0, 1): 0.5965, (0, 2): 0.5942, (0, 3): 0.5914}
+    # +5 came out 0.4 mV above its superposition; -3 sits 0.3 mV below its own
+    centre, _ = trim.search_start((1, 6), found, 0.6)
+    assert centre == pytest.approx(0.601 + 0.0048 + 0.0101 + 0.0004)
+    centre, _ = trim.search_start((0, 5), {**found, (0, 4): 0.5890}, 0.6)
+    assert centre == pytest.approx(0.599 - 0.0025 - 0.0100 - 0.0003)
 
 
 def test_a_single_bit_code_follows_the_slope():
     found = {(1, 0): 0.601, (0, 0): 0.598, (1, 1): 0.604}
-    low, high = trim.search_bracket((1, 2), found, 0.6)
-    assert low < 0.607 < high
-    assert high - low > 2 * trim.SUPERPOSED_HALF
+    centre, step = trim.search_start((1, 2), found, 0.6)
+    assert centre == pytest.approx(0.607, abs=0.5e-3)
+    assert step > trim.RESOLUTION
+
+
+def test_first_code_starts_on_the_tap():
+    assert trim.search_start((1, 0), {}, TAP) == (TAP, trim.FIRST_STEP)
+
+
+# Walk from a prediction
+
+def walk(threshold, centre, step):
+    return decide_until_done(trim.Walk(centre, step), threshold)
+
+
+@pytest.mark.parametrize("threshold", [0.60013, 0.59987])
+def test_walk_from_a_close_prediction_takes_two_probes(threshold):
+    search = walk(threshold, 0.6, trim.RESOLUTION)
+    assert search.probes == 2
+    assert search.threshold == pytest.approx(threshold, abs=trim.RESOLUTION / 2)
+    assert search.low < threshold < search.high
+
+
+@pytest.mark.parametrize("threshold", [0.6123, 0.5911])
+def test_walk_from_a_far_prediction_doubles_its_step_either_way(threshold):
+    search = walk(threshold, 0.6, trim.RESOLUTION)
+    assert search.threshold == pytest.approx(threshold, abs=trim.RESOLUTION / 2)
+    assert search.probes <= 14
+
+
+def test_walk_is_bounded_by_its_count():
+    # A comparator that always reads high has no threshold to find
+    search = trim.Walk(0.6, trim.RESOLUTION)
+    with pytest.raises(wf.MeasureError):
+        for _ in range(trim.WALK_PROBES + 1):
+            search.record(search.probe(), True)
+
+
+def test_walk_rejects_a_decision_that_is_no_level_and_has_no_threshold_before_it_ends():
+    search = trim.Walk(0.6, 1e-3)
+    with pytest.raises(wf.MeasureError):
+        search.threshold
+    with pytest.raises(wf.MeasureError):
+        search.record(0.6, 1.7)
+    with pytest.raises(wf.MeasureError):
+        trim.Walk(0.6, 0.0)
 
 
 class FakeAboveSpice(FakeSpice):
@@ -437,16 +494,20 @@ def test_unknown_clock_buffer_port_fails(tmp_path):
         trim.clock_lines(["VDD", "VSS", "CLK", "CLKC", "EN"], str(path))
 
 
-def test_deck_holds_every_slice_on_the_clock_buffer(tmp_path):
+def deck_files(tmp_path):
     analog = tmp_path / "wf_analog.spice"
     analog.write_text(ANALOG_WIRES)
     cells = tmp_path / "cells.spice"
     cells.write_text("".join(
         f".subckt wf_slice{n} VDD VSS VIN TAP CLKC CAL_EN TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 OUT\n.ends\n"
         for n in range(1, 8)) + ".subckt wf_clkbuf VDD VSS CLK CLKC\n.ends\n")
-    slices = {n: (f"wf_slice{n}", {}) for n in range(1, 8)}
+    return str(analog), str(cells), {n: (f"wf_slice{n}", {}) for n in range(1, 8)}
+
+
+def test_deck_holds_every_slice_on_the_clock_buffer(tmp_path):
+    analog, cells, slices = deck_files(tmp_path)
     deck = tmp_path / "trim.sp"
-    trim.write_deck(str(deck), "header.spice", str(cells), [1, 7], slices, direction="above", analog=str(analog))
+    trim.write_deck(str(deck), "header.spice", cells, [1, 7], slices, direction="above", analog=analog)
     text = deck.read_text()
     assert all(f" wf_slice{n}" in text for n in range(1, 8))
     assert "xclk vdd 0 clk clkc wf_clkbuf" in text and "rclk clksource clk 50" in text
@@ -454,3 +515,130 @@ def test_deck_holds_every_slice_on_the_clock_buffer(tmp_path):
     assert "vbase4 base4 0 dc 0.800" in text
     assert "0.2n 0.1 3.2n 0.1" in text
     assert "cwin3 vin3 0 7.143e-15" in text
+
+
+# Idle slices replayed by their recorded pin currents
+
+def records(idle, times=(0.0, 1e-9, 2e-9)):
+    return {(n, pin): (list(times), [1e-6 * n, -2e-6, 0.0][:len(times)]) for n in idle for pin in trim.SENSED}
+
+
+def test_idle_slices_are_sensed_at_their_pins_in_the_whole_deck(tmp_path):
+    analog, cells, slices = deck_files(tmp_path)
+    deck = tmp_path / "trim.sp"
+    trim.write_deck(str(deck), "header.spice", cells, [1, 7], slices, analog=analog)
+    text = deck.read_text()
+    assert "vsense4_tap tap4 tap4_4 0" in text and "vsense4_clkc clkc clkc_4 0" in text
+    assert "vsense4_cal_en cal_en cal_en_4 0" in text
+    assert "xs4 vdd 0 vin4 tap4_4 clkc_4 cal_en_4 " in text
+    assert "xs7 vdd 0 vin7 tap7 clkc cal_en " in text and "vsense7" not in text
+    assert trim.sense_names([2, 3]) == ["i(vsense2_tap)", "i(vsense2_clkc)", "i(vsense2_cal_en)",
+                                        "i(vsense3_tap)", "i(vsense3_clkc)", "i(vsense3_cal_en)"]
+
+
+def test_replay_deck_keeps_the_searched_slices_and_replays_the_others(tmp_path):
+    analog, cells, slices = deck_files(tmp_path)
+    deck = tmp_path / "replay.sp"
+    trim.write_deck(str(deck), "header.spice", cells, [1, 7], slices, analog=analog,
+                    currents=records([2, 3, 4, 5, 6]))
+    text = deck.read_text()
+    assert " wf_slice1" in text and " wf_slice7" in text
+    assert not any(f" wf_slice{n}" in text for n in range(2, 7))
+    assert "xclk vdd 0 clk clkc wf_clkbuf" in text
+    # A slice draws its recorded current out of the node it is on
+    assert "bidle4_tap tap4 0 i = pwl(time, 0.000000e+00, 4.000000e-06, 1.000000e-09, -2.000000e-06," in text
+    assert "bidle2_clkc clkc 0 i = pwl(time, " in text and "bidle6_cal_en cal_en 0 i = pwl(time, " in text
+
+
+def test_replay_records_that_do_not_match_the_idle_slices_fail(tmp_path):
+    analog, cells, slices = deck_files(tmp_path)
+    deck = tmp_path / "replay.sp"
+    with pytest.raises(wf.MeasureError):
+        trim.write_deck(str(deck), "header.spice", cells, [1, 7], slices, analog=analog,
+                        currents=records([2, 3, 4, 5]))
+    partial = records([2, 3, 4, 5, 6])
+    del partial[(5, "CAL_EN")]
+    with pytest.raises(wf.MeasureError):
+        trim.write_deck(str(deck), "header.spice", cells, [1, 7], slices, analog=analog, currents=partial)
+
+
+def test_a_record_whose_time_does_not_advance_fails():
+    with pytest.raises(wf.MeasureError):
+        trim.replay_lines(records([2], times=(0.0, 1e-9, 1e-9)))
+
+
+class FakeRecorder:
+    """Writes the record that a wrdata command asks for, with the values given."""
+
+    def __init__(self, values, taps):
+        self.values_given, self.taps = values, taps
+
+    def values(self, commands, names):
+        return {name: self.taps[int(name[5])] for name in names}
+
+    def run(self, commands):
+        command = next(c for c in commands if c.startswith("wrdata"))
+        path, names = command.split()[1], command.split()[2:]
+        with open(path, "w") as handle:
+            handle.write("time " + " ".join(names) + "\n")
+            for index, time in enumerate((0.0, 1e-9, 2e-9)):
+                handle.write(f"{time} " + " ".join(str(self.values_given[index]) for _ in names) + "\n")
+        return []
+
+
+def test_idle_currents_are_read_back_from_their_record(tmp_path):
+    currents = trim.record_idle(FakeRecorder([0.0, 3e-6, -1e-6], {1: 0.6, 7: 1.2}), [1, 7], [4], 1.8, "below",
+                                str(tmp_path / "idle.dat"))
+    assert currents[(4, "CLKC")] == ([0.0, 1e-9, 2e-9], [0.0, 3e-6, -1e-6])
+    assert sorted(currents) == [(4, pin) for pin in sorted(trim.SENSED)]
+
+
+def test_a_garbled_idle_record_fails(tmp_path):
+    with pytest.raises(wf.MeasureError):
+        trim.record_idle(FakeRecorder([0.0, "nan", 1e-6], {1: 0.6}), [1], [4], 1.8, "below",
+                         str(tmp_path / "idle.dat"))
+
+
+class Searched:
+    def __init__(self, intervals):
+        self.intervals = intervals
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.6e-3, -0.6e-3])
+def test_replay_check_finds_a_threshold_that_the_converter_does_not_share(shift):
+    # The converter is the stand-in comparator; slice 7's replayed +15 is moved by shift
+    taps = {1: 0.6, 7: 1.2}
+    spice = FakeSpice(taps)
+    searches = {}
+    for n in (1, 7):
+        true = {code: taps[n] + 0.7e-3 * n + 2.5e-3 * trim.units(code) for code in trim.CHECKED}
+        searches[n] = Searched({code: (value - 0.1e-3, value + 0.1e-3) for code, value in true.items()})
+    low, high = searches[7].intervals[(1, 15)]
+    searches[7].intervals[(1, 15)] = (low + shift, high + shift)
+    checks, misses = trim.check_replay(spice, searches, 1.8, "below")
+    assert checks == 2 * 2 * len(trim.CHECKED)
+    assert misses == ([] if shift == 0 else [(7, (1, 15))])
+
+
+def test_the_code_after_the_first_follows_a_guessed_unit():
+    centre, step = trim.search_start((0, 0), {(1, 0): 0.601}, 0.6)
+    assert centre == pytest.approx(0.601 - trim.GUESS_UNIT)
+    assert step > trim.RESOLUTION
+
+
+def test_a_single_bit_code_doubles_the_bit_below_it():
+    found = {(1, 0): 0.601, (0, 0): 0.599, (1, 1): 0.6031, (1, 2): 0.6049, (1, 3): 0.6070}
+    centre, step = trim.search_start((1, 4), found, 0.6)
+    assert centre == pytest.approx(0.601 + 2 * 0.0039)
+    assert step == pytest.approx(trim.SINGLE_STEP)
+
+
+def test_a_code_searched_again_starts_from_the_value_given():
+    # As after a replay miss: one code of slice 7, from a start 2 mV off
+    taps = {7: 1.2}
+    spice = FakeSpice(taps)
+    true = taps[7] + 0.7e-3 * 7 + 2.5e-3 * trim.units((1, 15))
+    again = trim.search_slices(spice, [7], 1.8, codes={7: [(1, 15)]},
+                               starts={7: lambda code, found, tap: (true + 2e-3, 1e-3)})
+    assert list(again[7].thresholds()) == [(1, 15)]
+    assert again[7].thresholds()[(1, 15)] + taps[7] == pytest.approx(true, abs=trim.RESOLUTION / 2)

@@ -71,7 +71,9 @@ Each slice holds a calibration switch, a comparator and its trim array. The comp
 
 Each input of the pair carries a kick canceller, a copy of the input device with its source and drain on the inverted clock. As the cascodes open at the rising edge, the pair pushes charge out of its gates, and the canceller draws about the same charge back at the same moment. Without it, the seven slices kicking the shared VIN node behind the 50 ohm source moved every threshold in conversion by up to 8.5 mV from where calibration had put it.
 
-The trim array is a set of MOS capacitors on DP and DN, each grounded through a series nfet switch and shorted by a small pfet while it is out, so the control lines drive only gates. It has a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and the kick canceller's width are set for each tap (the table in `cells/wf_slices.py`), because the pair's overdrive, and with it the trim step and the kick, grow with the tap voltage. Each tap's slice is its own drawn cell. The weights of 4 and 8 have no base capacitor, so each whole capacitor carries 0.4 um of extra width and the weight of 4 is drawn at 4.3 units, which makes up the strap and junctions that their half capacitors leave on the other side.
+The trim array is a set of MOS capacitors on DP and DN, each grounded through a series nfet switch and shorted by a small pfet while it is out, so the control lines drive only gates. It has a sign bit and four binary magnitude bits. The arrays on DP and DN are complementary, so the total load stays the same at every code. After calibration a half-weight unit is switched in on the side that the sign selects, which centres the search's residual within half a step. The trim unit, the VS reservoir and the kick canceller's width are set for each tap (the table in `cells/wf_slices.py`), because the pair's overdrive, and with it the trim step and the kick, grow with the tap voltage. Each tap's reservoir sits in a window: with too little, DP and DN stop above the release devices' threshold at ff, 1.98 V, and the latch barely releases, and with too much, both sides collapse onto VS at ss, 1.62 V, before the latch resolves. Each tap's slice is its own drawn cell. The weights of 4 and 8 have no base capacitor, so each whole capacitor carries 0.4 um of extra width and the weight of 4 is drawn at 4.3 units, which makes up the strap and junctions that their half capacitors leave on the other side.
+
+The clock buffer is a pair of inverters from the CLK pin to CLKC, the clock input of all seven slices. Its output stage (45 um pfet, 15 um nfet) is sized for the drawn slices' clock inputs, about 38 fF each, and the 50 fF wire, so that CLKC rises in about 120 ps and falls in about 95 ps at ss, 1.62 V, 0 C. The top slice needs that edge, because its cascodes conduct only once CLKC is well above its 1.2 V tap.
 
 The controller (`rtl/wf_ctrl.sv`) synchronises the release of RST_N, ties every comparator's input to its own tap for four cycles of settling, and then finds the sign and four magnitude bits of all seven codes at once by successive approximation. Each bit is decided by a majority of nine decisions. Trim codes and CAL_EN change on the falling edge, while the slices reset. The calibration registers sit behind a sky130_fd_sc_hd__dlclkp clock gate that closes when calibration is done, and only the THERM register keeps running.
 
