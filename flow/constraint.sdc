@@ -2,7 +2,7 @@
 
 # Slice clock-to-output, latest: an output latch still sets until 0.5 ns after CLK falls (model bench, ff_cold, taps 2 to 4 near 2 mV)
 set cmp_delay_max 3.0
-# Slice clock-to-output, earliest: 0.48 ns at 300 mV overdrive at ff_cold (model bench, schematic slices)
+# Slice clock-to-output, earliest: 0.47 ns at 300 mV overdrive at ff_cold (model bench, schematic slices)
 set cmp_delay_min 0.45
 
 # Clock at 200 MHz

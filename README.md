@@ -20,30 +20,30 @@ The seven slices are drawn (`layout/wf_slice.py`, one cell per tap) and pass Mag
 
 Runs named in the table:
 
-- **CI**: the clean-clone `.ci/run` of 26 December 2026 on commit 16ed7be (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF PASS). It took 55.5 minutes on 8 cores with an empty HOME. The next run, on commit c960171, which adds the controller's power row and limits the model's trim row to tt and ss_hot, gave the same figures and took 52.9 minutes. The drawn slices are those of commit 5a896fb, whose CI run gave the same extracted figures. The clean-clone run on commit a6f2c47, which judges the ±4 mV decisions right after the input has stepped to each tap, gave the same figures in every other row, and took 68.1 minutes on a slower machine, on which the run on 10d5b03 before it took 70.6 minutes.
+- **CI**: the clean-clone `.ci/run` of 27 December 2026 on commit ddc9bcf (`signoff run` of `signoff/wispflash.toml`, last line SIGNOFF OPEN, and of `signoff/wf_slice.toml`, last line SIGNOFF OPEN with two listed fault misses). It took 84.2 minutes on 8 cores with an empty HOME, of which the converter's sign-off took 72.4 minutes. Its `slice_delay` and `trim` benches put all seven drawn slices on the ladder and wf_clkbuf with a 25 ps step; the trim search measures slices 1 and 7 and replays the other five by the currents that they draw at their pins, checked on the whole deck at codes ±15.
 - **schematic**: a run of the same bench with `--schematic`, where the drawn slices are replaced by their per-tap netlists without wire loads.
 
 | Row | Limit | Schematic, typical | Schematic, worst corner | Extracted, typical | Extracted, worst corner | With mismatch | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | Wrong codes on a 160-sample ramp | 0 | not run | not run | 0 | 0 at every corner | — | CI, `ramp` | met |
 | Calibration cycles from reset release | at most 64 | not run | not run | 58 | 58 | 58 in every sample | CI, `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 4, in 15 of 20 samples (worst 4 at ss_hot) | CI on a6f2c47, `trim_mismatch` | missed, pending |
-| Clock-to-output at 5 mV, slice 1 alone on a 2 kohm tap, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
-| Clock-to-output at 5 mV, slice 1 on the ladder, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | — | 1.219 ns (ss_cold) | — | 1.917 ns (ss_cold), 1.813 ns (ss_hot) | — | CI, `slice_delay`; schematic from a scratch `--schematic` run of the earlier trim weights | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
-| Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.115 mV (ss_cold), 0.127 mV (ss_hot) | — | CI, `kickback` | met |
-| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.553 mW | — | — | CI, `ramp`, tt | missed, pending |
+| Wrong decisions at ±4 mV after calibration | 0 | not run | not run | — | — | 0 to 2, in 7 of 20 samples (tt 0 0 0 1 0, ss_cold 1 2 1 2 0, ss_hot 1 0 0 0 1, ff_cold 0 0 0 0 0), all 9 at +4 mV | CI, `trim_mismatch` | missed, pending |
+| Clock-to-output at 5 mV, slice 1 alone on a 2 kohm tap, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | not run | not run | — | 1.916 ns (ss_cold), 1.812 ns (ss_hot) | — | CI, `signoff/wf_slice.toml` | met |
+| Clock-to-output at 5 mV, each of the seven slices on the ladder and wf_clkbuf, 5 mV beyond its own trip point after a decision of the other sign, codes -0, +15 and -15, the slower edge of OUT | at most 2.0 ns | — | — | — | 1.916 ns (ss_cold, slice 7 at +15, falling), 1.757 ns (ss_hot, slice 1 at -15, falling) | — | CI, `slice_delay` | met |
+| Kickback on taps 4 and 5 at the next sampling edge, after calibration | at most 2.0 mV | not run | not run | — | 0.223 mV (ss_cold), 0.233 mV (ss_hot) | — | CI, `kickback` | met |
+| Supply power at 200 MS/s (VDD and both references) | at most 1.2 mW | not run | not run | 1.645 mW | — | — | CI, `ramp`, tt | missed, pending |
 | Unknown controller outputs after reset | 0 | 0 | — | — | — | — | CI, `ctrl_reset` (Icarus) | met |
 | Largest voltage across any two terminals of a slice device | at most 1.98 V | not run | — | — | 2.287 V (ff_cold) | — | CI, `stress` | missed, pending |
-| Largest trim step between adjacent codes, slices 1 and 7, on 6 of the 15 steps of each sign with CLKC driven from an ideal 100 ps edge | at most 3 mV | — | — | 2.42 mV | 2.54 mV (ff_cold) | — | CI, `trim` | failing: slice 7 exceeds 3 mV at ss_cold and ss_hot with the clock from wf_clkbuf |
-| Smallest trim range each way, slices 1 and 7 | at least 40 mV | — | — | 22.0 mV, CLKC driven from an ideal 100 ps edge, not by wf_clkbuf as in the converter | 19.8 mV (ff_cold), with the same ideal edge | — | CI, `trim` | missed, pending |
-| Model clock-to-output against the schematic slices at 5 mV | within 15% | 1.04% | 4.94% (ff_cold) | — | — | — | CI, `model` | met |
-| Model clock-to-output against the schematic slices at 50 mV | within 15% | 1.01% | 2.09% (ss_cold) | — | — | — | CI, `model` | met |
-| SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at tt (19.60 dB at ff_cold), offsets of 5 mV rms calibrated | CI, `model` | met |
+| Largest trim step between adjacent codes, slices 1 and 7 on wf_clkbuf, every step of both signs | at most 3 mV | — | — | 2.36 mV | 2.67 mV (ff_cold, slice 1); 2.14 mV ss_cold, 2.41 mV ss_hot | — | CI, `trim` | met |
+| Smallest trim range each way, slices 1 and 7 on wf_clkbuf | at least 40 mV | — | — | 23.6 mV (slice 7, down) | 21.5 mV (ff_cold, slice 7, down); 23.2 mV ss_cold, 25.0 mV ss_hot | — | CI, `trim` | missed, pending |
+| Model clock-to-output against the schematic slices at 5 mV | within 15% | 0.77% | 2.02% (ss_cold) | — | — | — | CI, `model` | met |
+| Model clock-to-output against the schematic slices at 50 mV | within 15% | 0.61% | 2.11% (ss_cold) | — | — | — | CI, `model` | met |
+| SNDR of the model, tone in bin 31 of 64 (stretch) | at least 18.5 dB | — | — | — | — | 19.61 dB at every corner, offsets of 5 mV rms calibrated | CI, `model` | met |
 | Controller bench around the model | 0 failures | 0 (2708 checks) | — | — | — | — | CI, `ctrl_bench`, nominal model | met |
 | Controller routed in the stock flow | 0 violations | — | — | — | — | — | CI, `ctrl_flow` | met |
-| Controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | — | — | — | — | — | CI, `ctrl_flow` | met: setup 0.132 ns, hold 0.213 ns |
-| Controller power after calibration at tt (project row, the plan's share) | at most 0.1 mW | — | — | 0.194 mW (routed) | — | — | CI, `ctrl_flow` | missed, pending |
-| Supply power with the controller after calibration (project goal) | at most 1.2 mW | — | — | 1.553 mW + 0.194 mW | — | — | CI `ramp`, `ctrl_flow` | missed, pending |
+| Controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | — | — | — | — | — | CI, `ctrl_flow` | met: setup 0.094 ns, hold 0.214 ns |
+| Controller power after calibration at tt (project row, the plan's share) | at most 0.1 mW | — | — | 0.193 mW (routed) | — | — | CI, `ctrl_flow` | missed, pending |
+| Supply power with the controller after calibration (project goal) | at most 1.2 mW | — | — | 1.645 mW + 0.193 mW | — | — | CI `ramp`, `ctrl_flow` | missed, pending |
 
 The model figures come from the `model` bench in CI, which characterises the seven schematic slices at each corner and runs the model against them, and the controller figures from `ctrl_bench` and `ctrl_flow` in the same run. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. Only a run whose last line is SIGNOFF PASS is signed off; CI ends in SIGNOFF OPEN while that list holds rows.
 
@@ -53,10 +53,10 @@ Other results, each from the run named:
 
 | Figure | Value | Run |
 |---|---|---|
-| Calibration minus conversion threshold, every slice, no mismatch | largest 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against a 0.3 mV share | `make cal_conv`, schematic per-tap netlists without wire loads |
-| Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign |
-| Wrong decisions of the 14 in a sample at 1 mV, 2 mV, 3 mV and 4 mV either side of each tap after calibration, on a settled input, five seeds a corner | 1 mV: 6 or 7 in every sample. 2 mV: 2 to 6 (tt), 2 to 5 (ss_cold, ss_hot), 4 to 6 (ff_cold). 3 mV: 0 to 1 (tt, ss_hot), 1 to 2 (ss_cold), 2 to 3 (ff_cold). 4 mV: 0 to 1 (tt, ss_cold), 0 (ss_hot), 0 to 3 (ff_cold) | clean-clone CI run on 10d5b03, extracted, whose `trim_mismatch` ran the schedule that `make trim_margins` runs now |
-| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.341 ns, 2.019 ns and 0.971 ns; stress 1.970 V, 1.933 V and 2.287 V; kickback 0.061 mV, 0.047 mV and 0.270 mV | `make crossings`, extracted, on the drawing of commit 73c45a6 |
+| Calibration minus conversion threshold, every slice, no mismatch | largest 1.94 mV at tt, 6.87 mV at ss_cold, 4.50 mV at ss_hot (tap 7 at each) and 0.50 mV at ff_cold, against a 0.3 mV share | `make cal_conv`, schematic per-tap netlists without wire loads, with the first clock buffer |
+| Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign, CLKC from an ideal 100 ps edge |
+| Wrong decisions of the 14 in a sample at 1 mV, 2 mV, 3 mV and 4 mV either side of each tap after calibration, on a settled input, five seeds a corner | 1 mV: 6 or 7 in every sample. 2 mV: 2 to 6 (tt), 2 to 5 (ss_cold, ss_hot), 4 to 6 (ff_cold). 3 mV: 0 to 1 (tt, ss_hot), 1 to 2 (ss_cold), 2 to 3 (ff_cold). 4 mV: 0 to 1 (tt, ss_cold), 0 (ss_hot), 0 to 3 (ff_cold) | clean-clone CI run on 10d5b03, extracted, with the first clock buffer, whose `trim_mismatch` ran the schedule that `make trim_margins` runs now |
+| Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.341 ns, 2.019 ns and 0.971 ns; stress 1.970 V, 1.933 V and 2.287 V; kickback 0.061 mV, 0.047 mV and 0.270 mV | `make crossings`, extracted, on the drawing of commit 73c45a6: clock-to-output of slice 1 with CLKC from an ideal 100 ps edge, stress and kickback with the first clock buffer |
 | Area of the drawn slice cells | 4584 um2 (wf_slice2, 3, 4 and 7) to 4727 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
 
 ![Drawn layout of wf_slice1](doc/wf_slice1_drawn_layout.png)

@@ -26,18 +26,18 @@ The clock-to-output time grows as the input approaches a tap, roughly with the l
 
 | Corner | 5 mV, longest | 50 mV, longest | 300 mV, shortest |
 |---|---|---|---|
-| tt | 1.74 ns | 1.31 ns | 0.74 ns |
-| ss_cold | 2.14 ns | 1.72 ns | 1.09 ns |
-| ss_hot | 1.96 ns | 1.61 ns | 1.02 ns |
-| ff_cold | 2.61 ns | 1.29 ns | 0.56 ns |
+| tt | 1.32 ns | 1.13 ns | 0.62 ns |
+| ss_cold | 1.84 ns | 1.57 ns | 0.92 ns |
+| ss_hot | 1.75 ns | 1.47 ns | 0.86 ns |
+| ff_cold | 1.84 ns | 1.03 ns | 0.47 ns |
 
-At ff_cold the middle taps (2 to 5) are the slowest at small overdrive, and at 2 mV some decisions take longer than the cycle. A decision that has not set the latch by about 0.3 ns after CLK falls leaves the previous code on that bit. With CLKC driven from an ideal 100 ps edge, the extracted slice at tap 1 meets the specification's 2.0 ns at 5 mV at ss, 1.62 V (1.917 ns at 0 C and 1.813 ns at 85 C, CI `slice_delay`), but with the clock from wf_clkbuf, as in the converter, slice 7 fails it at ss_cold.
+At ff_cold the top taps (6 and 7) are the slowest at small overdrive, and at 2 mV slice 7 takes 2.15 ns from the CLK pin; every decision of the bench resolved within its cycle. A decision that has not set the latch by about 0.3 ns after CLK falls leaves the previous code on that bit. On the extracted slices, each on the ladder and wf_clkbuf and timed 5 mV beyond its own trip point after a decision of the other sign, from CLKC's rising mid-point, the longest clock-to-output is 1.916 ns at ss, 1.62 V, 0 C (slice 7 at code +15, falling output) and 1.757 ns at 85 C (slice 1 at -15), against the specification's 2.0 ns (CI `slice_delay`); CLKC lags the CLK pin by 136 ps at ss, 1.62 V.
 
 The controller's timing in the stock flow (`ctrl_flow`, slow and fast corners with a 5% derate) assumes the following at the macro's pins.
 
 | Parameter | Min | Max | Condition |
 |---|---|---|---|
-| Comparator decision at the controller, after the rising CLK edge | 0.5 ns | 3.0 ns | min at ff_cold and 300 mV; max is the latest at which an output latch still sets |
+| Comparator decision at the controller, after the rising CLK edge | 0.45 ns | 3.0 ns | min: 0.47 ns at ff_cold and 300 mV; max is the latest at which an output latch still sets |
 | Trim codes and CAL_EN settled at the slices before the rising CLK edge | 0.5 ns | | ss, 1.62 V; buf_2 into the trim lines, the slice's decode, less the clock buffer's lag |
 | CAL_DONE after the falling CLK edge that launches it | 0.5 ns | 5.0 ns | 1.8 ns at the slow corner |
 
@@ -51,28 +51,28 @@ Calibration holds for the temperature at which it ran. The trim's value drifts w
 
 ## Results
 
-Rows of the specification, with their limits, from the clean-clone CI run on commit 16ed7be, except the ±4 mV decisions, which come from the run on a6f2c47. That run gave the same figures in every other row. Every converter bench in it simulated the extraction of the drawn slices, with the ladder, clock buffer and controller as schematic. Model figures come from the `model` bench in the same run, on the schematic slices.
+Rows of the specification, with their limits, from the clean-clone CI run on commit ddc9bcf. Every converter bench in it simulated the extraction of the drawn slices, with the ladder, clock buffer and controller as schematic. Model figures come from the `model` bench in the same run, on the schematic slices.
 
 | Row | Limit | Typical | Worst corner | Mismatch (5 seeds a corner) | Source and run | State |
 |---|---|---|---|---|---|---|
 | Wrong codes on a 160-sample ramp | 0 | 0 | 0 at every corner | | extracted, CI `ramp` | met |
 | Calibration cycles from reset release | at most 64 | 58 | 58 | 58 in every sample | extracted, CI `ramp`, `trim_mismatch` | met |
-| Wrong decisions at ±4 mV of each tap after calibration, the input stepped to the tap 2.5 ns before | 0 | | | 0 to 4, in 15 of 20 samples (4 at ss_hot) | extracted, clean-clone CI run on a6f2c47, `trim_mismatch` | missed |
-| Clock-to-output at 5 mV, slice at tap 1, CLKC driven from an ideal 100 ps edge | at most 2.0 ns | | 1.917 ns (ss_cold) | | extracted, CI `slice_delay` | failing: slice 7 misses 2.0 ns at ss_cold with the clock from wf_clkbuf |
-| Kickback on taps 4 and 5 at the next edge | at most 2.0 mV | | 0.127 mV (ss_hot) | | extracted, CI `kickback` | met |
-| Supply power at 200 MS/s | at most 1.2 mW | 1.553 mW | | | extracted, CI `ramp` | missed |
-| Largest trim step between adjacent codes, slices 1 and 7, on 6 of the 15 steps of each sign with CLKC driven from an ideal 100 ps edge | at most 3 mV | 2.42 mV | 2.54 mV (ff_cold) | | extracted, CI `trim` | failing: slice 7 exceeds 3 mV at ss_cold and ss_hot with the clock from wf_clkbuf |
-| Smallest trim range each way, slices 1 and 7 | at least 40 mV | 22.0 mV, CLKC driven from an ideal 100 ps edge, not by wf_clkbuf as in the converter | 19.8 mV (ff_cold), with the same ideal edge | | extracted, CI `trim` | missed |
+| Wrong decisions at ±4 mV of each tap after calibration, the input stepped to the tap 2.5 ns before | 0 | | | 0 to 2, in 7 of 20 samples (2 at ss_cold), all at +4 mV | extracted, CI `trim_mismatch` | missed |
+| Clock-to-output at 5 mV, each slice on the ladder and wf_clkbuf, codes -0, +15 and -15, slower edge | at most 2.0 ns | | 1.916 ns (ss_cold, slice 7); 1.757 ns ss_hot | | extracted, CI `slice_delay` | met |
+| Kickback on taps 4 and 5 at the next edge | at most 2.0 mV | | 0.233 mV (ss_hot) | | extracted, CI `kickback` | met |
+| Supply power at 200 MS/s | at most 1.2 mW | 1.645 mW | | | extracted, CI `ramp` | missed |
+| Largest trim step between adjacent codes, slices 1 and 7 on wf_clkbuf, every step of both signs | at most 3 mV | 2.36 mV | 2.67 mV (ff_cold) | | extracted, CI `trim` | met |
+| Smallest trim range each way, slices 1 and 7 on wf_clkbuf | at least 40 mV | 23.6 mV | 21.5 mV (ff_cold) | | extracted, CI `trim` | missed |
 | Largest voltage across two terminals of a slice device | at most 1.98 V | | 2.287 V (ff_cold) | | extracted, CI `stress` | missed |
-| Model against schematic, clock-to-output at 5 mV | within 15% | 1.04% | 4.94% (ff_cold); 2.26% ss_cold, 1.52% ss_hot | | model and schematic, CI `model` | met |
-| Model against schematic, clock-to-output at 50 mV | within 15% | 1.01% | 2.09% (ss_cold); 1.28% ss_hot, 1.71% ff_cold | | model and schematic, CI `model` | met |
-| SNDR, near-Nyquist tone (stretch) | at least 18.5 dB | 19.61 dB | 19.60 dB (ff_cold) | | model, CI `model` | met |
+| Model against schematic, clock-to-output at 5 mV | within 15% | 0.77% | 2.02% (ss_cold); 1.89% ss_hot, 1.07% ff_cold | | model and schematic, CI `model` | met |
+| Model against schematic, clock-to-output at 50 mV | within 15% | 0.61% | 2.11% (ss_cold); 1.58% ss_hot, 0.57% ff_cold | | model and schematic, CI `model` | met |
+| SNDR, near-Nyquist tone (stretch) | at least 18.5 dB | 19.61 dB | 19.61 dB at every corner | | model, CI `model` | met |
 | Controller bench failures | 0 | 0 | | | logic, CI `ctrl_bench` | met |
 | Unknown controller outputs after reset | 0 | 0 | | | logic, CI `ctrl_reset` | met |
 | Controller violations after routing | 0 | 0 | | | routed, CI `ctrl_flow` | met |
-| Controller setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | | setup 0.132 ns, hold 0.213 ns | | routed, CI `ctrl_flow` | met |
-| Controller power after calibration (the plan's share, project row) | at most 0.1 mW | 0.194 mW | | | routed, CI `ctrl_flow` | missed |
-| Converter and controller power (project goal) | at most 1.2 mW | 1.747 mW | | | CI `ramp` and `ctrl_flow` | missed |
+| Controller setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | | setup 0.094 ns, hold 0.214 ns | | routed, CI `ctrl_flow` | met |
+| Controller power after calibration (the plan's share, project row) | at most 0.1 mW | 0.193 mW | | | routed, CI `ctrl_flow` | missed |
+| Converter and controller power (project goal) | at most 1.2 mW | 1.838 mW | | | CI `ramp` and `ctrl_flow` | missed |
 
 The rows that are missed stand in the project's pending list with their reasons and the attempts made at them, and a sign-off run ends in SIGNOFF OPEN while they do. Only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -85,9 +85,9 @@ For each comparator k the model uses:
 - the tap, VREFN + k (VREFP - VREFN) / 8 plus the tap's error at the operating point;
 - the threshold, the tap plus the comparator's offset at code 0, plus any mismatch offset that you set in `extra_offset_mv[k]`, plus the trim shift, which is the sum of the set magnitude bits' weights and, after calibration, the half unit, raised for sign 1 and lowered for sign 0;
 - the clock-to-output t = a + b ln(1 + c / od), with od the overdrive in mV, one fit for a rising and one for a falling output;
-- the supply charge per cycle, with the clock buffer's charge and the ladder's current. At tt the schematic gives 570 fC to 764 fC a comparator and 599 fC for the clock buffer, which with the ladder makes 1.92 mW at 200 MHz, against 1.553 mW measured on the extracted converter (`ramp`). The lumped wire loads count each coupling capacitance on both of its nets, which is one reason the model's supply is high.
+- the supply charge per cycle, with the clock buffer's charge and the ladder's current. At tt the schematic gives 582 fC to 765 fC a comparator and 763 fC for the clock buffer, which with the ladder makes 1.96 mW at 200 MHz, against 1.645 mW measured on the extracted converter (`ramp`). The lumped wire loads count each coupling capacitance on both of its nets, which is one reason the model's supply is high.
 
-The model is characterised on the schematic slices, whose wire loads are taken from the drawn slices' extraction. Note that the schematic trims about a quarter harder than the extraction (weight of 1 at slice 1, tt: 2.6 mV against 1.96 mV), and that the weights are taken on the raising side and used for both signs. The calibration shift between calibration and conversion (up to 6.9 mV at ss_cold on the schematic, `make cal_conv`) is not characterised, and the model writes it as 0. The noise of the comparators is not modelled.
+The model is characterised on the schematic slices, whose wire loads are taken from the drawn slices' extraction. Note that the schematic trims about a sixth harder than the extraction (weight of 1 at slice 1, tt: 2.18 mV against 1.89 mV, CI `model` and `trim`), and that the weights are taken on the raising side and used for both signs. The calibration shift between calibration and conversion (up to 6.9 mV at ss_cold on the schematic, `make cal_conv`) is not characterised, and the model writes it as 0. The noise of the comparators is not modelled.
 
 The SNDR is taken from 64 samples of a full-scale tone in bin 31 (96.9 MHz at 200 MS/s) through the macro model, after calibration of offsets drawn with a fixed seed at 5 mV rms. An ideal 3-bit quantiser gives 19.6 dB on this record, and the model's spectrum is shown below.
 

@@ -239,6 +239,8 @@ Of the 29 misses on a6f2c47, 26 are at +4 mV (slice 7 in 8 samples). With a sett
 
 **The middle taps are the slowest at ff_cold at small overdrive.** The `model` bench's clock-to-output run of the seven schematic slices from the CLK pin gave, at 5 mV, 2.12 ns to 2.62 ns at taps 2 to 5 at ff_cold, against 1.74 ns at worst at tt and 2.14 ns at ss_cold, and at 2 mV three decisions at taps 3 and 4 did not resolve within the cycle. The output latch then sets up to 0.3 ns after CLK falls, and the model accepts a decision until 0.5 ns after the falling edge. The specification's clock-to-output row is set at the slow corner, where the extracted tap 1 gives 1.917 ns, so this is not a missed row, and the controller's SDC gives cmp a maximum input delay of 3.0 ns, the latest at which an output latch still sets, rather than the ss figure. It is consistent with the wrong decisions at ±4 mV that `trim_mismatch` finds at ff_cold. It was not studied further.
 
+**The clean-clone run on ddc9bcf took 84.2 minutes.** Its sign-off of the converter took 4343 s, against 6740 s in the run on 58bbcc1 that did not finish within 7200 s, and its faults 494 s; the slice configuration took under a minute, and the build and tests about 5 minutes. signoff started the deck benches first, `ramp` and `trim_mismatch` at once and `kickback` and `stress` later, and the command benches as cores came free, whatever their order in the configuration. `ramp` took 32 to 36 minutes a corner, `trim_mismatch` 13 to 16 minutes a sample, `slice_delay` 19 and 20 minutes from 46 minutes in, `kickback` 12 and 13 minutes, `model` 7 to 8 minutes a corner, and the trim search 6 to 7 minutes a corner, the last bench to end, at 72 minutes. The machine ran nothing else during the run.
+
 ## Power
 
 **Drawing the slice raised `ramp.power_mw` from 0.910 mW to 1.708 mW at tt.** The schematic estimate of each slice's supply current was split by function in a scratch copy of the per-tap netlists, with the wiring of Magic's extraction of wf_slice1 added as lumped loads on each net, each slice alone on its tap at tt with VIN 20 mV above it. The latch column is the current of the latch tail, and the clock chain is the three inverters of CLKB, CLKD and CLKP with the pump plate:
