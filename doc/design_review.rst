@@ -36,8 +36,9 @@ C1 was found by simulating the drawn slices with the converter's own clock.
      - Unit scaled per tap, complementary arrays. A pump level set by a replica of the input
        pair is the planned remedy if the corners still spread the step.
      - ``trim`` bench over the corners
-     - open, listed. On the drawn slices the largest step of slices 1 and 7 is 2.3 mV to 3.0 mV
-       at the four corners, but the range each way is 15 mV to 28 mV, against 40 mV
+     - open, listed. On the drawn slices and the converter's clock the largest step of slices 1
+       and 7 is 2.1 mV to 2.7 mV at the four corners, but the range each way is 21 mV to 35 mV,
+       against 40 mV
    * - R3
      - tt, tap 4, offset -8.9 mV, step 3.0 mV. The search truncates to -2 and leaves -2.9 mV,
        and with 1.7 mV of tap error the decision at tap - 4 mV is wrong.
@@ -93,7 +94,8 @@ C1 was found by simulating the drawn slices with the converter's own clock.
      - Complementary trim arrays keep C_DP + C_DN constant. The VS reservoir keeps 20% margin
        at codes ±15.
      - ``slice_delay`` at ss_cold with the trim at +15 and -15
-     - fixed. Both codes decide correctly and release the latch within 0.97 ns at ss_cold
+     - fixed. At codes +15 and -15 every drawn slice decides 5 mV beyond its trip points within
+       1.92 ns at ss_cold on the converter's clock
    * - S1
      - Slice 1 has a 40 mV offset and calibrates at 0 C, then the die warms to 85 C without a
        reset. The offset stays, but the trim's input-referred value follows I/gm and grows by
@@ -123,7 +125,7 @@ C1 was found by simulating the drawn slices with the converter's own clock.
      - The bench also measures codes ±2, ±3, ±4 and ±14, and takes the largest step from
        adjacent codes only.
      - ``trim`` bench
-     - built. The ``trim`` bench measures every one of those codes and takes the largest step
+     - built. The ``trim`` bench measures every code of both signs and takes the largest step
        from adjacent codes only
    * - S4
      - Tap 7 has about three times the pair overdrive of tap 1, so the same trim unit gives a
@@ -144,8 +146,8 @@ C1 was found by simulating the drawn slices with the converter's own clock.
        measured sensitivity to process, supply and temperature at taps 1, 4 and 7.
      - ``trim`` at slices 1 and 7 over the four corners, ``make trim_all`` for every slice
      - open, listed. Three ``wf_bias`` attempts failed and the block is not in the design. On the
-       drawn slices the ``trim`` bench meets the 3 mV step at slices 1 and 7 at every corner, but the
-       range is 15 mV to 28 mV each way against 40 mV
+       drawn slices the ``trim`` bench meets the 3 mV step at slices 1 and 7 at every corner on the
+       converter's clock, but the range is 21 mV to 35 mV each way against 40 mV
    * - T2
      - ss_hot and ff_cold. A res_high_po copy of the 50 ohm source moves 14% to 19% at the
        resistor corners while the source does not, which leaves 0.6 mV to 1.3 mV of the kick

@@ -57,6 +57,7 @@ Other results, each from the run named:
 | Codes found at 0 C applied at 85 C and the reverse, five seeds | worst threshold error 4.07 mV at tt, so pulse RST_N after about 83 C of temperature change; ss_cold not run | `make cross_temperature`, schematic, cells of 17:14 on the day of the trim's redesign, CLKC from an ideal 100 ps edge |
 | Wrong decisions of the 14 in a sample at 1 mV, 2 mV, 3 mV and 4 mV either side of each tap after calibration, on a settled input, five seeds a corner | 1 mV: 6 or 7 in every sample. 2 mV: 2 to 6 (tt), 2 to 5 (ss_cold, ss_hot), 4 to 6 (ff_cold). 3 mV: 0 to 1 (tt, ss_hot), 1 to 2 (ss_cold), 2 to 3 (ff_cold). 4 mV: 0 to 1 (tt, ss_cold), 0 (ss_hot), 0 to 3 (ff_cold) | clean-clone CI run on 10d5b03, extracted, with the first clock buffer, whose `trim_mismatch` ran the schedule that `make trim_margins` runs now |
 | Crossings of the ranges (ff at 1.62 V and 85 C; ss with res and cap low; ff with res and cap high) | clock-to-output 1.341 ns, 2.019 ns and 0.971 ns; stress 1.970 V, 1.933 V and 2.287 V; kickback 0.061 mV, 0.047 mV and 0.270 mV | `make crossings`, extracted, on the drawing of commit 73c45a6: clock-to-output of slice 1 with CLKC from an ideal 100 ps edge, stress and kickback with the first clock buffer |
+| Trim step and range of every slice on wf_clkbuf, after lead-ins from below and from above | largest step 2.66 mV (ff_cold, slice 1), none over 3 mV and none reversed at any slice, corner or lead-in; smallest range each way 21.2 mV (ss_cold, slice 6, lead-in from above), against 40 mV | `make trim_all` as eight scratch `signoff sim` runs, one for each corner and lead-in, every slice searched on the whole converter deck at 25 ps, on commit ddc9bcf |
 | Area of the drawn slice cells | 4584 um2 (wf_slice2, 3, 4 and 7) to 4727 um2 (wf_slice1) | CI, `signoff/wf_slice.toml` |
 
 ![Drawn layout of wf_slice1](doc/wf_slice1_drawn_layout.png)

@@ -145,7 +145,7 @@ The rise time alone does not set the figure. The first variant rises as fast as 
 
 **The trim search's thresholds at the ends of the range were off by up to 1.4 mV with a 50 ps step.** With slices 1 and 7 searched on the whole converter deck, bisection to 0.1 mV at ss_cold after a lead-in from below (scratch runs of the CI run's deck), slice 7's threshold at +15 came out at 25.23 mV above its tap with a 50 ps step, 26.63 mV with 25 ps, 26.51 mV with 50 ps and reltol 1e-4, and 25.69 mV with 200 ps. At -15 the 50 ps and 25 ps steps gave -24.58 mV and -25.69 mV. Slice 1 moved by at most 0.18 mV, and at code 0 all the settings agree within 0.08 mV. The two converged settings agree within 0.12 mV, so the search now runs with a 25 ps step, and the range and step figures that the 50 ps search gave for slice 7 (the CI run on 58bbcc1 among them) carry that error. The comment that put a 50 ps step within 0.01 mV of 20 ps dated from before the search ran on the converter's clock.
 
-**The trim search on the whole converter was too slow for CI.** The CI run on 58bbcc1 did not finish within its 7200 s: its sign-off of the converter took 6740 s, of which the trim search took about 1570 s of CPU a corner, 143 transients of the seven extracted slices at about 11 s each. At 25 ps a transient of that deck takes 13.8 s. The five slices that the CI search does not measure only load CLKC, their taps and CAL_EN, so they are now replaced by the currents that they draw at those pins, recorded through 0 V sources in one transient of the whole deck at the same corner, with the measured slices at code +0 on their taps and the same lead-in. Entered as piecewise-linear current sources the records made a transient slower (14.6 s), because each corner of a source is a breakpoint, and as behavioural sources of time they take 3.5 s. Against the whole deck at 25 ps (ss_cold, bisection to 0.1 mV), the replay gave slice 1 the same thresholds at +15 and -15 and moved slice 7 by -0.06 mV at +15, -0.12 mV at -15 and -0.08 mV at +0. Replaying only CLKC's voltage from an ideal source, without the idle slices, would have left out their kicks on the ladder and CLKC's load, and was not kept. In every CI run the whole deck decides each measured slice 0.3 mV outside its interval at +15 and -15, and a code where it disagrees is searched again on the whole deck and counted as a replay miss. Each search now walks from a prediction: a composite code adds the shifts of its bits and takes the miss of the last composite of its sign, a single bit doubles the bit below it, and the probe steps away, twice as far each time, until both decisions are seen, then halves down to 0.2 mV. A scratch `signoff sim` at ss_cold took 100 transients of the replay and 8 checks on the whole deck, with no miss. `slice_delay` now searches its trip points within tighter brackets (an offset of 6 mV and a unit of 1.0 mV to 2.2 mV), which saves one of its ten transients.
+**The trim search on the whole converter was too slow for CI.** The CI run on 58bbcc1 did not finish within its 7200 s: its sign-off of the converter took 6740 s, of which the trim search took about 1570 s of CPU a corner, 143 transients of the seven extracted slices at about 11 s each. At 25 ps a transient of that deck takes 13.8 s. The five slices that the CI search does not measure only load CLKC, their taps and CAL_EN, so they are now replaced by the currents that they draw at those pins, recorded through 0 V sources in one transient of the whole deck at the same corner, with the measured slices at code +0 on their taps and the same lead-in. Entered as piecewise-linear current sources the records made a transient slower (14.6 s), because each corner of a source is a breakpoint, and as behavioural sources of time they take 3.5 s. Against the whole deck at 25 ps (ss_cold, bisection to 0.1 mV), the replay gave slice 1 the same thresholds at +15 and -15 and moved slice 7 by -0.06 mV at +15, -0.12 mV at -15 and -0.08 mV at +0. Replaying only CLKC's voltage from an ideal source, without the idle slices, would have left out their kicks on the ladder and CLKC's load, and was not kept. In every CI run the whole deck decides each measured slice 0.3 mV outside its interval at +15 and -15, and a code where it disagrees is searched again on the whole deck and counted as a replay miss. Each search now walks from a prediction: a composite code adds the shifts of its bits and takes the miss of the last composite of its sign, a single bit doubles the bit below it, and the probe steps away, twice as far each time, until both decisions are seen, then halves down to 0.2 mV. A scratch `signoff sim` at ss_cold took 100 transients of the replay and 8 checks on the whole deck, with no miss, and with the starts as they are the clean-clone run on ddc9bcf took 89 to 93 a corner, with no miss at any corner. The `trim_all` runs on ddc9bcf, which search all seven slices on the whole deck, gave slices 1 and 7 thresholds within 0.29 mV of the replay's in CI at every code and corner (0.04 mV to 0.06 mV on average), the two searches each being good to 0.1 mV. `slice_delay` now searches its trip points within tighter brackets (an offset of 6 mV and a unit of 1.0 mV to 2.2 mV), which saves one of its ten transients.
 
 **Slice 7 took 2.0 ns at ss_cold once the step was 25 ps.** The variants above were run with a 50 ps step. With 25 ps, the `slice_delay` bench gave slice 7 2.007 ns to a falling output at +15 on the second buffer, and slice 1 1.868 ns (scratch `signoff sim`, ss_cold, trip points to 0.5 mV with each probe 4.5 mV to 5.0 mV beyond its trip point). With slice 7 searched alone at codes +15 and -0 (the other slices 100 mV below their taps), its longer falling delay was 1.941 ns at 50 ps, 2.005 ns at 25 ps and 1.969 ns at 12.5 ps. The likely cause, not studied further, is that the trapezoidal rule grows a regenerating latch too fast once the step nears the latch's time constant, which is longest at tap 7. Below 25 ps the figure still moves by a few tens of ps with where the trip points fall on the search's grid. The benches on the converter's clock now run at 25 ps, and the buffer was sized again, by hand at ss, 1.62 V, 0 C:
 
@@ -171,6 +171,19 @@ The variants were run at 25 ps with slice 7 searched alone at codes +15 and -0 a
 | 8, 20, 20, 56 | 98 ps | 78 ps | 1.900 ns |
 
 Only the rising edge helps; a faster fall alone gains nothing. The largest buffer gains 18 ps more for a third more gate, and was not taken. The faster edge makes the trim act less hard at tap 7: its trip points at +15 lie about 1.9 mV nearer the tap, which shortens a range that is already short. `ramp` and `trim_mismatch` still run with 200 ps steps, `kickback` with 100 ps and the model's threshold search with 50 ps, which this effect may touch at tap 7; none of them was checked against a shorter step. With the buffer in the design, `slice_delay` on all seven slices at 25 ps gave 1.916 ns at ss_cold (slice 7, +15, falling output), 1.757 ns at ss_hot (slice 1, -15) and 1.583 ns at ff_cold, with trip points at most 2.0 mV apart, and CLKC lagged the CLK pin by 136 ps at ss_cold; the trim search gave largest steps of 2.36 mV, 2.14 mV, 2.41 mV and 2.67 mV at tt, ss_cold, ss_hot and ff_cold, and the `model` bench at ff_cold found every decision resolved and the shortest at 300 mV 0.473 ns from the CLK pin (scratch `signoff sim` runs). The controller's SDC takes the new lag and the larger load on the CLK pin.
+
+**Every slice's trim on the converter's clock (`make trim_all`, extracted).** The target was run as eight scratch `signoff sim` runs on ddc9bcf, one for each corner and lead-in, each searching all seven slices on the whole converter deck at 25 ps. No step exceeds 3 mV and none goes backwards; the range is short of 40 mV at every slice:
+
+| Corner, lead-in | Largest step | Smallest range each way |
+|---|---|---|
+| tt, below | 2.36 mV (slice 1) | 23.5 mV (slice 7) |
+| tt, above | 2.36 mV (slice 1) | 23.4 mV (slice 7) |
+| ss_cold, below | 2.14 mV (slice 1) | 21.9 mV (slice 6) |
+| ss_cold, above | 2.29 mV (slice 7) | 21.2 mV (slice 6) |
+| ss_hot, below | 2.41 mV (slice 1) | 23.4 mV (slice 6) |
+| ss_hot, above | 2.26 mV (slice 7) | 23.4 mV (slice 6) |
+| ff_cold, below | 2.66 mV (slice 1) | 21.3 mV (slice 7) |
+| ff_cold, above | 2.51 mV (slice 1) | 21.5 mV (slice 7) |
 
 **An nfet_01v8 bin stops ngspice.** Widths of 5 um to 7 um at L=0.15 fall in a bin whose u0 goes negative at ss, 85 C and at ff, 0 C, which ends the simulation with a fatal parameter check. Every nfet finger is kept below 5 um.
 
