@@ -666,13 +666,17 @@ def record_idle(spice, numbers, idle, vdd, direction, path):
                  f"wrdata {path} {' '.join(names)}", "destroy all"]
     spice.run(commands)
     table = wf.read_table(path, names)
+    times = list(table["time"])
+    stop = spice_number(STOP)
+    if not times or times[0] != 0.0 or times[-1] < stop * (1 - 1e-6):
+        raise wf.MeasureError(f"the idle current record does not span 0 to {STOP}")
     currents = {}
     for n in idle:
         for pin in SENSED:
             values = table[f"i(vsense{n}_{pin.lower()})"]
             if len(values) < 2 or not all(math.isfinite(value) for value in values):
                 raise wf.MeasureError(f"no current record of slice {n} {pin}")
-            currents[(n, pin)] = (list(table["time"]), list(values))
+            currents[(n, pin)] = (times, list(values))
     return currents
 
 

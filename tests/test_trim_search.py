@@ -570,8 +570,8 @@ def test_a_record_whose_time_does_not_advance_fails():
 class FakeRecorder:
     """Writes the record that a wrdata command asks for, with the values given."""
 
-    def __init__(self, values, taps):
-        self.values_given, self.taps = values, taps
+    def __init__(self, values, taps, times=(0.0, 1e-9, 8.5e-9)):
+        self.values_given, self.taps, self.times = values, taps, times
 
     def values(self, commands, names):
         return {name: self.taps[int(name[5])] for name in names}
@@ -581,7 +581,7 @@ class FakeRecorder:
         path, names = command.split()[1], command.split()[2:]
         with open(path, "w") as handle:
             handle.write("time " + " ".join(names) + "\n")
-            for index, time in enumerate((0.0, 1e-9, 2e-9)):
+            for index, time in enumerate(self.times):
                 handle.write(f"{time} " + " ".join(str(self.values_given[index]) for _ in names) + "\n")
         return []
 
@@ -589,7 +589,7 @@ class FakeRecorder:
 def test_idle_currents_are_read_back_from_their_record(tmp_path):
     currents = trim.record_idle(FakeRecorder([0.0, 3e-6, -1e-6], {1: 0.6, 7: 1.2}), [1, 7], [4], 1.8, "below",
                                 str(tmp_path / "idle.dat"))
-    assert currents[(4, "CLKC")] == ([0.0, 1e-9, 2e-9], [0.0, 3e-6, -1e-6])
+    assert currents[(4, "CLKC")] == ([0.0, 1e-9, 8.5e-9], [0.0, 3e-6, -1e-6])
     assert sorted(currents) == [(4, pin) for pin in sorted(trim.SENSED)]
 
 
@@ -642,3 +642,17 @@ def test_a_code_searched_again_starts_from_the_value_given():
                                starts={7: lambda code, found, tap: (true + 2e-3, 1e-3)})
     assert list(again[7].thresholds()) == [(1, 15)]
     assert again[7].thresholds()[(1, 15)] + taps[7] == pytest.approx(true, abs=trim.RESOLUTION / 2)
+
+
+def test_an_idle_record_that_stops_short_of_the_transient_fails(tmp_path):
+    # A replayed source holds its last value, so a record cut short would replay a flat current
+    with pytest.raises(wf.MeasureError):
+        trim.record_idle(FakeRecorder([0.0, 3e-6, -1e-6], {1: 0.6}, times=(0.0, 1e-9, 2e-9)), [1], [4], 1.8,
+                         "below", str(tmp_path / "idle.dat"))
+
+
+def test_walk_refuses_decisions_that_cross():
+    search = trim.Walk(0.6, trim.RESOLUTION)
+    search.record(0.6, True)
+    with pytest.raises(wf.MeasureError):
+        search.record(0.61, False)
