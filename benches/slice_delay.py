@@ -31,8 +31,8 @@ PERIOD = 5e-9
 CHANGE = 3.3e-9
 CHANGE_TIME = 0.1e-9
 READ = 4.8e-9
-# With a 50 ps step slice 7 decided about 60 ps sooner at ss_cold than with 25 ps, as
-# the trapezoidal rule grows a regenerating latch too fast at long steps.
+# With a 50 ps step slice 7 decided about 60 ps sooner at ss_cold than with 25 ps
+# (design notes, Ladder and clock buffer); the cause was not studied.
 STEP = trim.STEP
 
 
